@@ -1,0 +1,485 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# converter.py  Whole-converter testbench on transistors
+# ---------------------------------------------------------------------------
+"""Trim, steady state, code confirmation and the eight-packet run.
+
+Runs under signoff as a command bench: SIGNOFF_HEADER, SIGNOFF_NETLIST,
+SIGNOFF_DIR, SIGNOFF_TEMP and SIGNOFF_VSTO come from the environment.
+"""
+
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import measure                                      # noqa: E402
+import spice                                        # noqa: E402
+from model.steady import Outside, matched_ontime, nearest_code, steady_state  # noqa: E402
+
+PARTS = Outside()
+
+# ---------------------------------------------------------------------------
+# Bench settings
+# ---------------------------------------------------------------------------
+TRIM_TEMPERATURE = 27
+TRIM_RAIL        = 1.5
+TRIM_STORAGE     = 1.0          # V, nominal mix of the one trim
+P_CTRL_ESTIMATE  = 0.25e-6      # W, control power the model adds to the load
+STORAGE_DROP     = 0.05         # V, storage switch drop the model allows for
+
+CLOCK_PERIOD     = 10e-6
+CLOCK_DELAY      = 5e-6         # first rising edge
+RESET_RELEASE    = 22e-6
+FRAME            = 32 * CLOCK_PERIOD
+FIRST_FIRE       = 65e-6        # cycle 1 rise of the first frame after reset
+WINDOW_START     = 25e-6        # eight whole frames from here
+PACKETS          = 8
+CONFIRM_FRAMES   = 2
+CONFIRM_TRIES    = 6
+RAIL_MARGIN      = 0.025        # V, start the rail this far off 1.5 V to force a path
+
+# Gear integration, because the kit's body-resistance nodes ring point to
+# point under the trapezoidal rule and force sub-ns steps for microseconds.
+CONVERTER_OPTIONS = "reltol=1e-3 method=gear"
+
+CONTROL_PINS = ["drv", "os", "cmp", "div"]
+CELL_PATTERN = re.compile(r"\bsky130_fd_sc_hd__\w+", re.I)
+
+
+def environment():
+    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"]
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        sys.exit(f"converter: missing environment {missing}")
+    vsto = float(os.environ.get("SIGNOFF_VSTO", "1.0"))
+    return {
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
+        "folder": Path(os.environ["SIGNOFF_DIR"]),
+        "temperature": float(os.environ["SIGNOFF_TEMP"]),
+        "vsto": vsto,
+    }
+
+
+def cells_text(env, extra=()):
+    """Listed cells, the IP's top level and every kit cell that they use."""
+    top = (ROOT / "circuits/osstegdrive.spice").read_text()
+    text = env["netlist"] + top
+    defined = {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I)}
+    used = {name.lower() for name in CELL_PATTERN.findall(text)} | {n.lower() for n in extra}
+    kit = sorted(used - defined)
+    return text + (spice.kit_subcircuits(kit) if kit else "")
+
+
+def bits(value, width):
+    return [(value >> bit) & 1 for bit in range(width)]
+
+
+# ---------------------------------------------------------------------------
+# One-shot runs: NMOS trim table and PMOS code table
+# ---------------------------------------------------------------------------
+BIAS_LEAD  = 5e-6       # BIAS_EN ahead of FIRE, as in the frame
+FIRE_WIDTH = 2.8e-6     # long enough for the slowest NON, PON and STROBE
+FIRE_GAP   = 0.5e-6     # codes change while FIRE and BIAS_EN are low
+FIRE_SLOT  = BIAS_LEAD + FIRE_WIDTH + FIRE_GAP
+
+
+def oneshot_deck(env, header, rail, sweep, codes, fixed):
+    """Fire the one-shot once per code, each with its own BIAS_EN window.
+
+    sweep is 'ncode' or 'pcode'; fixed is the other code.
+    """
+    count = len(codes)
+    stop = count * FIRE_SLOT
+    lines = [f"one-shot {sweep} table", header, cells_text(env, ["sky130_fd_sc_hd__buf_2",
+             "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1"]),
+             f"VSUP vdd 0 {rail}",
+             f"VEN  en_s 0 PULSE(0 {rail} {FIRE_GAP:.9g} 1n 1n {BIAS_LEAD + FIRE_WIDTH:.9g} {FIRE_SLOT:.9g})",
+             f"VFIR fire_s 0 PULSE(0 {rail} {FIRE_GAP + BIAS_LEAD:.9g} 1n 1n {FIRE_WIDTH:.9g} {FIRE_SLOT:.9g})",
+             "XBEN en_s 0 0 vdd vdd bias_en sky130_fd_sc_hd__buf_2",
+             "XBFI fire_s 0 0 vdd vdd fire sky130_fd_sc_hd__buf_2"]
+
+    # code bits change at the start of each slot, with FIRE and BIAS_EN low
+    width = 5 if sweep == "ncode" else 7
+    for bit in range(width):
+        points = ["0", f"{rail if (codes[0] >> bit) & 1 else 0}"]
+        for index in range(1, count):
+            at = index * FIRE_SLOT + FIRE_GAP / 4
+            before = rail if (codes[index - 1] >> bit) & 1 else 0
+            after = rail if (codes[index] >> bit) & 1 else 0
+            points += [f"{at:.9g}", f"{before}", f"{at + 1e-9:.9g}", f"{after}"]
+        lines.append(f"VB{bit} sweep{bit}_s 0 PWL({' '.join(points)})")
+        lines.append(f"XBB{bit} sweep{bit}_s 0 0 vdd vdd sweep{bit} sky130_fd_sc_hd__buf_2")
+
+    fixed_bits = bits(fixed, 7 if sweep == "ncode" else 5)
+    if sweep == "ncode":
+        ncode = [f"sweep{bit}" for bit in range(5)]
+        pcode = ["vdd" if bit else "0" for bit in fixed_bits]
+    else:
+        ncode = ["vdd" if bit else "0" for bit in fixed_bits]
+        pcode = [f"sweep{bit}" for bit in range(7)]
+
+    lines += [
+        f"XDUT fire {' '.join(ncode)} {' '.join(pcode)} bias_en noff non pon strobe damp vdd 0 oneshot",
+        "* MN gate sense stand-in",
+        "XSEN non 0 0 vdd vdd non_b sky130_fd_sc_hd__inv_1",
+        "XDLY non_b 0 0 vdd vdd noff sky130_fd_sc_hd__buf_1",
+        "* driver and comparator inputs",
+        "XLN non 0 0 vdd vdd non_l sky130_fd_sc_hd__inv_1",
+        "XLP pon 0 0 vdd vdd pon_l sky130_fd_sc_hd__inv_1",
+        "XLD damp 0 0 vdd vdd damp_l sky130_fd_sc_hd__inv_1",
+        "CLS strobe 0 20f",
+        f".tran 1n {stop:.9g} 0 20n",
+        ".option reltol=1e-4",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(non) v(pon)",
+        "run",
+        "wrdata pulses.txt v(non) v(pon)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def superposed(widths, bit_count):
+    """Table of every code from the code-0 time and one run per bit.
+
+    widths[0] is code 0 and widths[1 + b] is code 2**b. The binary-weighted
+    capacitors add, so each code is code 0 plus the steps of its bits.
+    """
+    steps = [widths[1 + bit] - widths[0] for bit in range(bit_count)]
+    return [widths[0] + sum(steps[bit] for bit in range(bit_count) if (code >> bit) & 1)
+            for code in range(2 ** bit_count)]
+
+
+def oneshot_table(env, header, rail, sweep, codes, fixed, name):
+    folder = env["folder"] / name
+    deck = oneshot_deck(env, header, rail, sweep, codes, fixed)
+    spice.run(deck, folder, name)
+    wave = measure.read_wrdata(folder / "pulses.txt", ["v(non)", "v(pon)"])
+    signal = wave["v(non)"] if sweep == "ncode" else wave["v(pon)"]
+    widths = measure.pulse_widths(wave["time"], signal, rail / 2)
+    if len(widths) != len(codes):
+        raise measure.MeasureError(f"{name}: {len(widths)} pulses for {len(codes)} codes")
+    return widths
+
+
+# ---------------------------------------------------------------------------
+# Converter decks
+# ---------------------------------------------------------------------------
+PROBES = ["v(vin)", "v(vout)", "v(vsto)", "v(lx)", "v(vdd)", "i(l1)",
+          "i(vm_out)", "i(vm_sto)", "i(vm_drv)", "i(vm_os)", "i(vm_cmp)", "i(vm_div)",
+          "v(fire)", "v(cmp_clk)", "v(zrst)", "v(sel)", "v(hi)", "v(up)",
+          "v(xcore.gpo)", "v(xcore.gps)", "v(xcore.strobe)", "v(vin_ext)",
+          "v(vout_ext)", "i(lpin1)"]
+
+
+def converter_deck(env, header, state, ncode, codes, vout_start, stop, vvp):
+    """Analog core with the controller co-simulated behind kit buffers."""
+    rail = PARTS.v_rail
+    ncode_pins = " ".join("vdd" if bit else "0" for bit in bits(ncode, 5))
+    init_levels = [rail if bit else 0 for bit in bits(codes[0], 7) + bits(codes[1], 7)]
+    buffers = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4"]
+
+    lines = [
+        "converter transient",
+        header,
+        cells_text(env, buffers),
+        "* ---------------------------------------------------------------------------",
+        "* Parts outside the IP",
+        "* ---------------------------------------------------------------------------",
+        f"VTEG teg 0 {PARTS.voc}",
+        f"RTEG teg vin_ext {PARTS.r_source}",
+        f"CIN  vin_ext 0 {PARTS.c_in}",
+        f"L1   vin_ext lx_coil {PARTS.inductance}",
+        "RL1  lx_coil lx_ext 0.22",
+        f"COUT vout_ext 0 {PARTS.c_out}",
+        f"RLOAD vout_ext 0 {PARTS.v_rail ** 2 / PARTS.p_load:.6g}",
+        "CSTO vsto_ext 0 10u",
+        "* package: 1 nH and 50 mOhm a pin",
+        "LPIN1 vin_ext vin_p 1n",
+        "RPIN1 vin_p vin 50m",
+        "LPIN2 lx_ext lx_p 1n",
+        "RPIN2 lx_p lx 50m",
+        "LPIN3 vout_ext vout_p 1n",
+        "RPIN3 vout_p vout_pin 50m",
+        "LPIN4 vsto_ext vsto_p 1n",
+        "RPIN4 vsto_p vsto_pin 50m",
+        "LPIN5 vout_ext vdd_p 1n",
+        "RPIN5 vdd_p vdd 50m",
+        "LPIN6 0 vss_p 1n",
+        "RPIN6 vss_p vss 50m",
+        "CPAD lx vss 2p",
+        "* pin ammeters",
+        "VM_OUT vout vout_pin 0",
+        "VM_STO vsto vsto_pin 0",
+        "VM_DRV vdd vdd_drv 0",
+        "VM_OS  vdd vdd_os 0",
+        "VM_CMP vdd vdd_cmp 0",
+        "VM_DIV vdd vdd_div 0",
+        "* reference through its source impedance",
+        f"VREFS vref_s 0 {rail / 2}",
+        "RREF vref_s vref 10k",
+        "* ---------------------------------------------------------------------------",
+        "* IP",
+        "* ---------------------------------------------------------------------------",
+        f"xcore lx vin vout vsto vss vdd_drv vdd_os vdd_cmp vdd_div vref {ncode_pins}",
+        "+ fire bias_en div_en cmp_clk zrst sel pcode0 pcode1 pcode2 pcode3 pcode4 pcode5 pcode6",
+        "+ hi up osstegdrive_core",
+        "* ---------------------------------------------------------------------------",
+        "* Controller, co-simulated from its RTL behind kit buffers",
+        "* ---------------------------------------------------------------------------",
+        f"VBENCH vbench 0 {rail}",
+        f"VRST rst_s 0 PWL(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 2e-9:.9g} {rail})",
+        "XBRST rst_s 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2",
+        "* The controller makes its own clock. This source only puts breakpoints on",
+        "* its edges, so the solver never steps past one and then back.",
+        f"VSYNC sync 0 PULSE(0 1 {CLOCK_DELAY} 1n 1n {CLOCK_PERIOD / 2 - 1e-9:.9g} {CLOCK_PERIOD / 2})",
+        "RSYNC sync 0 1meg",
+        "XBHI hi 0 0 vbench vbench hi_b sky130_fd_sc_hd__buf_2",
+        "XBUP up 0 0 vbench vbench up_b sky130_fd_sc_hd__buf_2",
+    ]
+    for index, level in enumerate(init_levels):
+        lines.append(f"VINIT{index} init{index} 0 {level}")
+    lines += [
+        f".model ctrl_rtl d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"]",
+        # one threshold: an unknown state between two would give Icarus two
+        # rising edges for every clock edge
+        f".model to_logic adc_bridge(in_low={rail / 2} in_high={rail / 2})",
+        f".model to_analog dac_bridge(out_low=0 out_high={rail} t_rise=0.2n t_fall=0.2n)",
+        "AIN [rst_n hi_b up_b " + " ".join(f"init{i}" for i in range(14)) + "]",
+        "+ [d_rst d_hi d_up " + " ".join(f"d_init{i}" for i in range(14)) + "] to_logic",
+        "ACTRL [d_rst d_hi d_up " + " ".join(f"d_init{i}" for i in range(14)) + "]",
+        "+ [d_fire d_bias d_div d_cmp d_zrst d_sel " + " ".join(f"d_p{i}" for i in range(7)) + "] ctrl_rtl",
+        "AOUT [d_fire d_bias d_div d_cmp d_zrst d_sel " + " ".join(f"d_p{i}" for i in range(7)) + "]",
+        "+ [a_fire a_bias a_div a_cmp a_zrst a_sel " + " ".join(f"a_p{i}" for i in range(7)) + "] to_analog",
+    ]
+    for source, target in [("a_fire", "fire"), ("a_bias", "bias_en"), ("a_div", "div_en"),
+                           ("a_cmp", "cmp_clk"), ("a_zrst", "zrst"), ("a_sel", "sel")] + \
+                          [(f"a_p{i}", f"pcode{i}") for i in range(7)]:
+        lines.append(f"XB_{target} {source} 0 0 vbench vbench {target} sky130_fd_sc_hd__buf_2")
+
+    lines += [
+        "* ---------------------------------------------------------------------------",
+        "* Start from the model's steady state",
+        "* ---------------------------------------------------------------------------",
+        f".ic v(vin_ext)={state.v_in:.6f} v(vin)={state.v_in:.6f} v(lx)={state.v_in:.6f}",
+        f"+ v(vout_ext)={vout_start:.6f} v(vout)={vout_start:.6f} v(vdd)={vout_start:.6f}",
+        f"+ v(vsto_ext)={env['vsto']:.6f} v(vsto)={env['vsto']:.6f}",
+        f".tran 10n {stop:.9g} 0 1u",
+        f".option {CONVERTER_OPTIONS}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save " + " ".join(PROBES),
+        "run",
+        "wrdata wave.txt " + " ".join(PROBES),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run_converter(env, name, header, state, ncode, codes, vout_start, stop, vvp):
+    folder = env["folder"] / name
+    deck = converter_deck(env, header, state, ncode, codes, vout_start, stop, vvp)
+    _, cpu = spice.run(deck, folder, name)
+    names = [probe for probe in PROBES]
+    return measure.read_wrdata(folder / "wave.txt", names), cpu
+
+
+def packets_of(wave, rail):
+    return measure.find_packets(
+        wave, rail,
+        fire="v(fire)", decision="v(cmp_clk)", select="v(sel)", hi="v(hi)", up="v(up)",
+        rail_node="v(vout)", coil="i(l1)", gate_out="v(xcore.gpo)", gate_sto="v(xcore.gps)",
+        node_out="v(vout)", current_out="i(vm_out)", node_sto="v(vsto)", current_sto="i(vm_sto)")
+
+
+# ---------------------------------------------------------------------------
+# Code confirmation
+# ---------------------------------------------------------------------------
+def note(log, line):
+    log.append(line)
+    print(f"* {line}", file=sys.stderr, flush=True)
+
+
+def confirm_code(env, header, state, ncode, path, code, pmos_step, vvp, log):
+    """Step the code until it and the code below give opposite UP."""
+    rail = PARTS.v_rail
+    vout_start = rail - RAIL_MARGIN if path == "out" else rail + RAIL_MARGIN
+    stop = FIRST_FIRE + (CONFIRM_FRAMES - 1) * FRAME + 6e-6
+    for attempt in range(CONFIRM_TRIES):
+        codes = (code, state.code_sto) if path == "out" else (state.code_out, code)
+        wave, _ = run_converter(env, f"confirm_{path}_{attempt}", header, state, ncode,
+                                codes, vout_start, stop, vvp)
+        packets = packets_of(wave, rail)
+        if len(packets) != CONFIRM_FRAMES or any(p.path != path for p in packets):
+            raise measure.MeasureError(
+                f"confirm {path}: packets went to {[p.path for p in packets]}")
+        answers = [p.up for p in packets]
+        note(log, f"confirm {path} from code {code}: UP {answers}, turn-off "
+                  f"{[round(p.turn_off * 1e3, 3) for p in packets]} mA")
+        if answers[0] != answers[1]:
+            # first frame at code, second at code +-1
+            return code if not answers[0] else code + 1
+
+        # jump by the current left at turn-off, at least the two codes tried
+        first = packets[0]
+        node = PARTS.v_rail if path == "out" else env["vsto"]
+        slope = (node - state.v_in) / PARTS.inductance
+        jump = round(first.turn_off / slope / pmos_step)
+        sign = 1 if answers[0] else -1
+        code = max(0, min(127, code + sign * max(CONFIRM_FRAMES, abs(jump))))
+    raise measure.MeasureError(f"confirm {path}: no settled code after {CONFIRM_TRIES} runs")
+
+
+# ---------------------------------------------------------------------------
+# Logic power from the gate netlist
+# ---------------------------------------------------------------------------
+def logic_deck(env, header, codes, cdl):
+    rail = PARTS.v_rail
+    netlist = Path(cdl).read_text()
+    kit = sorted({name.lower() for name in CELL_PATTERN.findall(netlist)} |
+                 {"sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__buf_2"})
+    init = " ".join("vdd" if bit else "0" for bit in bits(codes[0], 7) + bits(codes[1], 7))
+    start = WINDOW_START + 19 * CLOCK_PERIOD
+    lines = [
+        "controller gate netlist, one frame",
+        header,
+        spice.kit_subcircuits(kit),
+        netlist.replace("[", "_").replace("]", ""),
+        f"VDD vdd 0 {rail}",
+        f"VBENCH vbench 0 {rail}",
+        f"VCLK clk_s 0 PULSE(0 {rail} {CLOCK_DELAY} 2n 2n {CLOCK_PERIOD / 2 - 2e-9:.9g} {CLOCK_PERIOD})",
+        f"VRST rst_s 0 PWL(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 2e-9:.9g} {rail})",
+        f"VHI hi_s 0 PULSE(0 {rail} {start + 6e-6:.9g} 2n 2n {FRAME / 2:.9g} {FRAME:.9g})",
+        "XBCLK clk_s 0 0 vbench vbench clk sky130_fd_sc_hd__buf_4",
+        "XBRST rst_s 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2",
+        "XBHI hi_s 0 0 vbench vbench hi sky130_fd_sc_hd__buf_2",
+        "XBUP bias 0 0 vbench vbench up sky130_fd_sc_hd__buf_2",
+        f"xctrl bias clk cmp div fire hi {init} p0 p1 p2 p3 p4 p5 p6 rst_n sel up zrst vdd 0 ctrl",
+        "* next-stage loads",
+    ]
+    for index, node in enumerate(["bias", "cmp", "div", "fire", "sel", "zrst"] +
+                                 [f"p{i}" for i in range(7)]):
+        lines.append(f"CL{index} {node} 0 10f")
+    lines += [
+        f".tran 10n {start + FRAME + 2e-6:.9g} 0 1u",
+        ".option reltol=1e-4",
+        ".control",
+        "set num_threads=1",
+        "save i(vdd)",
+        "run",
+        f"meas tran charge integ i(vdd) from={start:.9g} to={start + FRAME:.9g}",
+        f"let logic_nw = -charge * {rail} / {FRAME} * 1e9",
+        "print logic_nw",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def check_ctrl_ports(cdl):
+    text = Path(cdl).read_text()
+    match = re.search(r"^\.SUBCKT\s+ctrl\s+(.*\n(?:\+.*\n)*)", text, re.M | re.I)
+    if not match:
+        raise measure.MeasureError(f"{cdl}: no ctrl subcircuit")
+    ports = match.group(1).replace("+", " ").split()
+    expected = (["BIAS_EN", "CLK", "CMP_CLK", "DIV_EN", "FIRE", "HI"] +
+                [f"INIT_OUT[{i}]" for i in range(7)] + [f"INIT_STO[{i}]" for i in range(7)] +
+                [f"PCODE[{i}]" for i in range(7)] + ["RST_N", "SEL", "UP", "ZRST", "VDD", "VSS"])
+    if ports != expected:
+        raise measure.MeasureError(f"{cdl}: ctrl ports {ports} differ from {expected}")
+
+
+# ---------------------------------------------------------------------------
+# Main
+# ---------------------------------------------------------------------------
+def main():
+    env = environment()
+    folder = env["folder"]
+    vvp = ROOT / "build/ctrl/ctrl_cosim.vvp"
+    cdl = ROOT / "build/ctrl/ctrl.cdl"
+    for needed in (vvp, cdl):
+        if not needed.exists():
+            sys.exit(f"converter: {needed} is missing; run make first")
+    check_ctrl_ports(cdl)
+    log = []
+    started = time.process_time()
+
+    # one trim at 27 C and 1.5 V
+    t_n_target = matched_ontime(TRIM_STORAGE, PARTS.p_load)
+    trim_header = spice.corner_header(env["header"], TRIM_TEMPERATURE)
+    weights = [0] + [1 << bit for bit in range(5)]
+    trim = superposed(oneshot_table(env, trim_header, TRIM_RAIL, "ncode", weights, 40,
+                                    "trim_bits"), 5)
+    guess = nearest_code(trim, t_n_target)
+    nearby = [code for code in (guess - 1, guess, guess + 1) if 0 <= code <= 31]
+    measured = oneshot_table(env, trim_header, TRIM_RAIL, "ncode", nearby, 40, "trim")
+    ncode = nearby[nearest_code(measured, t_n_target)]
+    note(log, f"trim: target {t_n_target * 1e9:.1f} ns, NCODE {ncode} gives "
+               f"{measured[nearby.index(ncode)] * 1e9:.1f} ns")
+
+    # on-times at the corner's own temperature
+    header = spice.corner_header(env["header"])
+    weights = [0] + [1 << bit for bit in range(7)]
+    pmos = superposed(oneshot_table(env, header, PARTS.v_rail, "pcode", weights, ncode,
+                                    "pcode_bits"), 7)
+    t_n = oneshot_table(env, header, PARTS.v_rail, "ncode", [ncode], 40, "ncode")[0]
+    note(log, f"corner: tN {t_n * 1e9:.1f} ns, tP {pmos[0] * 1e9:.1f} to {pmos[-1] * 1e9:.1f} ns")
+
+    # model's steady state
+    p_rail = PARTS.p_load + P_CTRL_ESTIMATE
+    state = steady_state(env["vsto"], t_n, p_rail, pmos, STORAGE_DROP, PARTS)
+    note(log, f"model: VIN {state.v_in * 1e3:.1f} mV, peak {state.i_peak * 1e3:.2f} mA, "
+               f"codes {state.code_out}/{state.code_sto}, output share {state.share_out:.2f}")
+
+    # confirm each path's code on transistors
+    pmos_step = (pmos[-1] - pmos[0]) / (len(pmos) - 1)
+    code_out = confirm_code(env, header, state, ncode, "out", state.code_out, pmos_step, vvp, log)
+    code_sto = confirm_code(env, header, state, ncode, "sto", state.code_sto, pmos_step, vvp, log)
+
+    # eight packets
+    stop = WINDOW_START + PACKETS * FRAME + 2e-6
+    wave, cpu = run_converter(env, "packets", header, state, ncode, (code_out, code_sto),
+                              state.v_out, stop, vvp)
+
+    # logic supply from the gate netlist
+    logic_text, _ = spice.run(logic_deck(env, header, (code_out, code_sto), cdl),
+                              folder / "logic", "logic")
+    p_logic = spice.printed(logic_text, "logic_nw") * 1e-9
+
+    figures = measure.converter_figures(
+        wave, packets_of(wave, PARTS.v_rail), WINDOW_START, WINDOW_START + PACKETS * FRAME,
+        PARTS, p_logic, CONTROL_PINS)
+    figures.update({
+        "code_err_out": code_out - state.code_out,
+        "code_err_sto": code_sto - state.code_sto,
+        "code_out": code_out,
+        "code_sto": code_sto,
+        "ncode": ncode,
+        "cpu_s": cpu,
+        "bench_cpu_s": time.process_time() - started + spice.children_cpu(),
+    })
+
+    for line in log:
+        print(f"* {line}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, spice.SimulationError) as error:
+        sys.exit(f"converter: {error}")

@@ -1,0 +1,107 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  Findings of the plan's reviews and their cover
+.. ---------------------------------------------------------------------------
+
+============================
+osstegdrive design review
+============================
+
+1. First review
+===============
+
+The plan was read against the specification by reviewers who took no part in
+it. Each finding below was shown with a concrete failing case and has been
+fixed in the plan. The last column names the test or run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With cmp_out stuck at HI = 1 every packet goes to storage, which counts as
+       "where HI said", and the rail only falls 44 mV in eight frames, so rows 1
+       and 3 pass with a broken comparator.
+     - blocker
+     - A packet is good only if HI also agreed with the rail whenever the rail
+       was more than 25 mV from 1.5 V. The storage 1.0 V run must use both paths.
+       vin_eq_mV is a row at every corner and storage voltage.
+     - converter figures packets_ok, paths_used (row both_paths) and vin_eq_mV
+       (row vin_equilibrium). The one-off run with the latch forced high is in
+       section 3.
+   * - R2
+     - Only two or three of eight packets reach the rail. A model code two steps
+       off leaves about 10% of peak at turn-off, although the loop would settle.
+     - major
+     - The bench confirms each path's code with one-frame transistor runs before
+       the eight-packet run.
+     - converter figures code_err_out and code_err_sto at every corner
+   * - R3
+     - The divider must rise 0.75 V and settle to 0.5 mV in 5 us, which allows
+       0.6 pF, while the StrongARM kicks 10 to 25 mV into it.
+     - major
+     - Equal capacitance on both cmp_out inputs, so the kick is common mode.
+       DIV_EN leads CMP_CLK by 10 us.
+     - cmp_out offset bench with both source impedances, divider settle_mV at
+       every corner
+   * - R4
+     - Nine converter runs of 10 CPU-minutes, or an hour each with LX ringing,
+       break the 30-minute aim.
+     - major
+     - MD damps LX. Each run has a budget of 5 CPU-minutes and prints cpu_s. The
+       controller is co-simulated from its RTL and its power is taken from a
+       one-frame run of the gate netlist.
+     - converter figure cpu_s, the CI time in the README
+   * - R5
+     - Undamped, LX rings at 9.8 MHz for 140 us, reaching -0.55 V and 2.1 V, and
+       86 mV is left when ZRST releases.
+     - major
+     - MD closes once UP is latched and opens at the next FIRE. The dead time is
+       at most 2 ns at ss_cold.
+     - converter figures lx_max_V (row lx_before_strobe) and lx_ring_mV, drivers
+       dead_ns at every corner
+   * - R6
+     - No reset voltage of cmp_zcs kept the LX-side gate inside its window.
+     - major
+     - With R5, LX stays within 0 to 1.95 V until STROBE. Limits are terminal-pair
+       voltages of at most 1.95 V, and the reset voltage is VIN.
+     - cmp_zcs_range figures vpair_max_V, cm_min_V and cm_max_V
+   * - R7
+     - A rail-following one-shot bias spreads the delay 0.63 to 1.56 times, which
+       pushes the PMOS step to 9.4 ns and the NMOS range off 713 ns.
+     - major
+     - The threshold tracks the bias. Codes are tN = 460 + 19 ns x NCODE and
+       tP = 96 + 5 ns x PCODE.
+     - oneshot figures step_max_ns, tn_min_ns and tn_max_ns at every corner
+   * - R8
+     - MPS has only about VSTO of gate drive plus body effect, which loses 0.5 to
+       1.1 uW at storage 0.8 V.
+     - major
+     - MPS about three times wider than MPO. The budget carries the MPS drop.
+     - power_stage mps_drop_mV at each storage voltage, converter rows at 0.8 V
+   * - R9
+     - MPO at L = 0.15 um leaks over 0.6 uW at 70 C.
+     - major
+     - MPO at L = 0.25 um. Leakage is budgeted at typical and at ff_hot.
+     - power_stage leak_nW at ff_hot, converter pctrl_nW and pnet_uW at ff_hot
+   * - R10
+     - About 28 flops on the 100 kHz clock take 90 to 110 nW.
+     - minor
+     - Only the frame counter and the frame-timing flops run on CLK. The code
+       registers are clock-gated once a frame.
+     - converter figure pctrl_logic_nW at typical
+   * - R11
+     - The specification gives both comparators a mismatch run, the plan only one.
+     - minor
+     - A cmp_zcs bench with 30 samples and a row of 3 sigma 30 mV.
+     - cmp_zcs offset_mV, 30 samples at every corner
+   * - R12
+     - The input time constant was given as 4.4 ms, ignoring the converter's own
+       input conductance.
+     - minor
+     - Corrected to CIN (20 kOhm || Rin) = 2.2 ms.
+     - no test. The converter bench prints vin_eq_mV beside vin_avg_mV.

@@ -1,0 +1,23 @@
+# ---------------------------------------------------------------------------
+# synth.tcl  Controller synthesis onto sky130_fd_sc_hd
+# ---------------------------------------------------------------------------
+yosys -import
+
+set liberty $::env(LIBERTY)
+set out     $::env(OUT)
+
+# multi-domain and probe cells stay out
+set avoid {-dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__probe*}
+
+read_liberty -lib $liberty
+read_slang -D SYNTHESIS rtl/clock_gate.sv rtl/ctrl.sv --top ctrl
+hierarchy -check -top ctrl
+synth -top ctrl -flatten
+dfflibmap -liberty $liberty {*}$avoid
+abc -liberty $liberty {*}$avoid
+setundef -zero
+hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
+opt_clean -purge
+check -assert
+stat -liberty $liberty
+write_verilog -noattr $out

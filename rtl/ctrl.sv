@@ -1,0 +1,119 @@
+// ---------------------------------------------------------------------------
+// ctrl.sv  Frame timing, path select and on-time search
+// ---------------------------------------------------------------------------
+module ctrl (
+    input  logic       CLK,
+    input  logic       RST_N,
+    input  logic       HI,
+    input  logic       UP,
+    input  logic [6:0] INIT_OUT,
+    input  logic [6:0] INIT_STO,
+    output logic       FIRE,
+    output logic       BIAS_EN,
+    output logic       DIV_EN,
+    output logic       CMP_CLK,
+    output logic       ZRST,
+    output logic       SEL,
+    output logic [6:0] PCODE
+);
+
+    localparam logic [4:0] RESET_COUNT = 5'd30;
+    localparam logic [6:0] CODE_MAX    = 7'd127;
+
+    // reset synchroniser
+    logic reset_meta, reset_n;
+
+    always_ff @(posedge CLK or negedge RST_N)
+        if (!RST_N) {reset_n, reset_meta} <= 2'b00;
+        else        {reset_n, reset_meta} <= {reset_meta, 1'b1};
+
+    // frame counter
+    logic [4:0] count;
+
+    always_ff @(posedge CLK or negedge reset_n)
+        if (!reset_n) count <= RESET_COUNT;
+        else          count <= count + 5'd1;
+
+    // rising-edge windows
+    // Each output is the AND of a rising-edge flop and a falling-edge flop, so
+    // only one input of the gate moves at any clock edge and no output glitches.
+    logic rise_divider, rise_compare, rise_fire, rise_reset;
+
+    always_ff @(posedge CLK or negedge reset_n)
+        if (!reset_n) begin
+            rise_divider <= 1'b0;
+            rise_compare <= 1'b0;
+            rise_fire    <= 1'b0;
+            rise_reset   <= 1'b0;
+        end else begin
+            rise_divider <= (count == 5'd30) || (count == 5'd31);
+            rise_compare <= (count == 5'd31);
+            rise_fire    <= (count == 5'd0);
+            rise_reset   <= (count == 5'd1);
+        end
+
+    // falling-edge windows
+    logic clk_n;
+    logic fall_window, fall_fire, fall_decision;
+
+    assign clk_n = ~CLK;
+
+    always_ff @(posedge clk_n or negedge reset_n)
+        if (!reset_n) begin
+            fall_window   <= 1'b0;
+            fall_fire     <= 1'b0;
+            fall_decision <= 1'b0;
+        end else begin
+            fall_window   <= (count == 5'd0);
+            fall_fire     <= (count == 5'd1);
+            fall_decision <= (count == 5'd0) || (count == 5'd1);
+        end
+
+    assign DIV_EN  = rise_divider & ~fall_window;
+    assign CMP_CLK = rise_compare & ~fall_window;
+    assign FIRE    = rise_fire & ~fall_fire;
+    assign BIAS_EN = fall_window;
+
+    // The ZCS comparator is reset at cycle 2 rise, half a cycle after UP is
+    // sampled, because a reset at the sampling edge races the code registers.
+    assign ZRST    = ~(fall_decision & ~rise_reset);
+
+    // once-a-frame registers
+    logic warm_start;
+    logic frame_enable, frame_clk;
+    logic [6:0] code_out, code_sto;
+
+    assign frame_enable = warm_start || (count == 5'd0) || (count == 5'd1);
+
+    clock_gate frame_gate (.clk(clk_n), .enable(frame_enable), .gated_clk(frame_clk));
+
+    always_ff @(posedge frame_clk or negedge reset_n)
+        if (!reset_n) warm_start <= 1'b1;
+        else          warm_start <= 1'b0;
+
+    // path select at cycle 0 fall
+    always_ff @(posedge frame_clk or negedge reset_n)
+        if (!reset_n)                          SEL <= 1'b0;
+        else if (!warm_start && count == 5'd0) SEL <= HI;
+
+    // on-time search at cycle 1 fall
+    function automatic logic [6:0] step(input logic [6:0] code, input logic up);
+        if (up) return (code == CODE_MAX) ? code : code + 7'd1;
+        else    return (code == 7'd0)     ? code : code - 7'd1;
+    endfunction
+
+    always_ff @(posedge frame_clk or negedge reset_n)
+        if (!reset_n) begin
+            code_out <= 7'd0;
+            code_sto <= 7'd0;
+        end else if (warm_start) begin
+            code_out <= INIT_OUT;
+            code_sto <= INIT_STO;
+        end else if (count == 5'd1) begin
+            if (SEL) code_sto <= step(code_sto, UP);
+            else     code_out <= step(code_out, UP);
+        end
+
+    assign PCODE = SEL ? code_sto : code_out;
+
+endmodule

@@ -1,0 +1,248 @@
+# ---------------------------------------------------------------------------
+# test_measure.py  Known-answer tests of the converter measurements
+# ---------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import measure                      # noqa: E402
+from measure import MeasureError, Packet   # noqa: E402
+from model.steady import Outside    # noqa: E402
+
+
+# ---------------------------------------------------------------------------
+# Reading wrdata files
+# ---------------------------------------------------------------------------
+def write(tmp_path, text):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    return path
+
+
+def test_read_wrdata_columns(tmp_path):
+    path = write(tmp_path, "time v(a) i(vm)\n0 1.5 -2e-3\n1e-9 1.25 3e-3\n")
+    wave = measure.read_wrdata(path, ["v(a)", "i(vm)"])
+    assert wave["time"].tolist() == [0, 1e-9]
+    assert wave["v(a)"].tolist() == [1.5, 1.25]
+    assert wave["i(vm)"].tolist() == [-2e-3, 3e-3]
+
+
+@pytest.mark.parametrize("text", [
+    "",                                          # empty
+    "time v(a)\n",                               # header only
+    "v(a) time\n0 1\n",                          # no time column first
+    "time v(a)\n0 1\n1e-9\n",                    # short row
+    "time v(a)\n0 1\n1e-9 nonsense\n",           # not a number
+    "time v(a)\n0 1\n1e-9 nan\n",                # not finite
+    "time v(a)\n1e-9 1\n0 1\n",                  # time backwards
+    "time v(b)\n0 1\n1e-9 1\n",                  # column missing
+])
+def test_read_wrdata_garbled(tmp_path, text):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(write(tmp_path, text), ["v(a)"])
+
+
+def test_read_wrdata_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(tmp_path / "absent.txt", ["v(a)"])
+
+
+# ---------------------------------------------------------------------------
+# Waveform operations
+# ---------------------------------------------------------------------------
+TIME = np.linspace(0, 10e-6, 1001)
+
+
+def test_integral_of_a_ramp():
+    ramp = 2.0 * TIME / 10e-6                    # 0 to 2 over 10 us
+    assert measure.integral(TIME, ramp, 0, 10e-6) == pytest.approx(10e-6, rel=1e-9)
+    # window ends between samples are interpolated
+    assert measure.integral(TIME, ramp, 2.5e-6, 7.5e-6) == pytest.approx(5e-6, rel=1e-6)
+    assert measure.average(TIME, ramp, 0, 5e-6) == pytest.approx(0.5, rel=1e-6)
+
+
+def test_integral_outside_the_run():
+    with pytest.raises(MeasureError):
+        measure.integral(TIME, TIME, 0, 11e-6)
+    with pytest.raises(MeasureError):
+        measure.integral(TIME, TIME, 5e-6, 5e-6)
+
+
+def triangle():
+    # rises through 0.5 at 2.5 us, peaks at 5 us, falls through 0.5 at 7.5 us
+    return np.interp(TIME, [0, 5e-6, 10e-6], [0, 1, 0])
+
+
+def test_crossings_edges():
+    rise = measure.crossings(TIME, triangle(), 0.5, "rise")
+    fall = measure.crossings(TIME, triangle(), 0.5, "fall")
+    assert rise.tolist() == pytest.approx([2.5e-6])
+    assert fall.tolist() == pytest.approx([7.5e-6])
+    with pytest.raises(MeasureError):
+        measure.crossings(TIME, triangle(), 0.5, "both")
+
+
+def test_pulse_widths():
+    pulses = ((TIME > 1e-6) & (TIME < 2e-6)) | ((TIME > 4e-6) & (TIME < 7e-6))
+    widths = measure.pulse_widths(TIME, pulses.astype(float), 0.5)
+    assert widths == pytest.approx([1e-6, 3e-6], abs=2e-8)
+
+
+def test_pulse_never_falls():
+    with pytest.raises(MeasureError):
+        measure.pulse_widths(TIME, (TIME > 5e-6).astype(float), 0.5)
+
+
+def test_extreme_picks_both_ways():
+    wave = np.interp(TIME, [0, 2e-6, 4e-6, 10e-6], [0, 1.2, -0.3, 0])
+    assert measure.extreme(TIME, wave, 0, 10e-6, "max") == pytest.approx(1.2, abs=1e-3)
+    assert measure.extreme(TIME, wave, 0, 10e-6, "min") == pytest.approx(-0.3, abs=1e-3)
+
+
+# ---------------------------------------------------------------------------
+# Input equilibrium and the input capacitor
+# ---------------------------------------------------------------------------
+def test_equilibrium_matched():
+    # a converter of 20 kOhm on a 20 kOhm source settles at half the source
+    assert measure.equilibrium_input(0.3, 0.3 / 20e3, 0.6, 20e3) == pytest.approx(0.3)
+    # a converter of 40 kOhm settles at two thirds
+    assert measure.equilibrium_input(0.3, 0.3 / 40e3, 0.6, 20e3) == pytest.approx(0.4)
+
+
+def test_equilibrium_needs_current():
+    with pytest.raises(MeasureError):
+        measure.equilibrium_input(0.3, 0.0, 0.6, 20e3)
+    with pytest.raises(MeasureError):
+        measure.equilibrium_input(0.3, -1e-6, 0.6, 20e3)
+
+
+def test_borrowed_power_sign():
+    # 220 nF falling from 0.31 V to 0.30 V over 2.56 ms gives up 0.26 uW
+    borrowed = measure.borrowed_power(220e-9, 0.31, 0.30, 2.56e-3)
+    assert borrowed == pytest.approx(220e-9 * (0.31 ** 2 - 0.30 ** 2) / 2 / 2.56e-3)
+    assert borrowed == pytest.approx(0.2621e-6, rel=1e-3)
+    assert measure.borrowed_power(220e-9, 0.30, 0.31, 2.56e-3) == pytest.approx(-borrowed)
+
+
+def test_corrected_delivery():
+    # 2.3 uW delivered from 4.0 uW of source and 0.6 uW borrowed: 2.0 uW
+    assert measure.corrected_delivery(2.3e-6, 4.0e-6, 0.6e-6) == pytest.approx(2.0e-6)
+    # a charging capacitor raises the figure
+    assert measure.corrected_delivery(2.0e-6, 4.0e-6, -0.5e-6) == pytest.approx(2.0e-6 * 4 / 3.5)
+    with pytest.raises(MeasureError):
+        measure.corrected_delivery(1e-6, 0.5e-6, -0.5e-6)
+
+
+# ---------------------------------------------------------------------------
+# Packets
+# ---------------------------------------------------------------------------
+NOMINAL = 1.44e-9
+
+
+def packet(**changes):
+    base = dict(fire=10e-6, decision=0.0, path="out", hi=False, rail=1.49, peak=9.7e-3,
+                turn_off=0.2e-3, energy_out=1.3e-9, energy_sto=0.0, up=False)
+    base.update(changes)
+    return Packet(**base)
+
+
+def test_good_packet():
+    assert measure.packet_faults(packet(), NOMINAL) == []
+    assert measure.packet_faults(packet(path="sto", hi=True, rail=1.51, energy_out=0,
+                                        energy_sto=1.2e-9), NOMINAL) == []
+
+
+@pytest.mark.parametrize("changes", [
+    dict(peak=0.0),                                      # did not fire
+    dict(path="sto"),                                    # went against HI
+    dict(energy_out=0.7e-9),                             # under half of 1.44 nJ
+    dict(energy_out=0.0, energy_sto=1.3e-9),             # energy in the wrong node
+    dict(rail=1.53),                                     # HI low with a high rail
+    dict(hi=True, path="sto", energy_sto=1.3e-9, rail=1.47),   # HI high with a low rail
+])
+def test_bad_packets(changes):
+    assert measure.packet_faults(packet(**changes), NOMINAL)
+
+
+def test_half_energy_edge():
+    assert measure.packet_faults(packet(energy_out=0.73e-9), NOMINAL) == []
+    assert measure.packet_faults(packet(energy_out=0.71e-9), NOMINAL)
+
+
+def test_worst_turn_off_both_orders():
+    small = packet(turn_off=0.3e-3, peak=10e-3)          # 3 %
+    large = packet(turn_off=-0.9e-3, peak=9e-3)          # 10 %, reverse current
+    assert measure.worst_turn_off([small, large]) == pytest.approx(0.1)
+    assert measure.worst_turn_off([large, small]) == pytest.approx(0.1)
+    with pytest.raises(MeasureError):
+        measure.worst_turn_off([])
+
+
+def synthetic_run():
+    """Two packets: one to the rail at 10 us, one to storage at 30 us."""
+    time = np.linspace(0, 40e-6, 40001)
+    rail = 1.5
+
+    def pulse(start, stop):
+        return np.where((time >= start) & (time < stop), rail, 0.0)
+
+    wave = {"time": time}
+    wave["fire"] = pulse(10e-6, 15e-6) + pulse(30e-6, 35e-6)
+    wave["cmp_clk"] = pulse(1e-6, 5e-6) + pulse(20e-6, 25e-6)
+    wave["sel"] = pulse(25e-6, 40e-6)
+    wave["hi"] = pulse(20e-6, 40e-6)
+    wave["up"] = pulse(11e-6, 16e-6)
+    wave["vout"] = np.full_like(time, 1.49)
+    wave["vsto"] = np.full_like(time, 1.0)
+
+    # coil: up to 10 mA in 0.7 us, down in 0.2 us, switch opens at 0.6 of the way down
+    coil = np.zeros_like(time)
+    for fire in (10e-6, 30e-6):
+        coil += np.interp(time, [fire, fire + 0.7e-6, fire + 0.9e-6], [0, 10e-3, 0],
+                          left=0, right=0)
+    wave["coil"] = coil
+    wave["gpo"] = rail - pulse(10.7e-6, 10.82e-6)
+    wave["gps"] = rail - pulse(30.7e-6, 30.82e-6)
+    wave["i_out"] = np.where((time > 10.7e-6) & (time < 10.9e-6), coil, 0.0)
+    wave["i_sto"] = np.where((time > 30.7e-6) & (time < 30.9e-6), coil, 0.0)
+    return wave
+
+
+def test_find_packets():
+    wave = synthetic_run()
+    found = measure.find_packets(
+        wave, 1.5, fire="fire", decision="cmp_clk", select="sel", hi="hi", up="up",
+        rail_node="vout", coil="coil", gate_out="gpo", gate_sto="gps",
+        node_out="vout", current_out="i_out", node_sto="vsto", current_sto="i_sto")
+    assert [p.path for p in found] == ["out", "sto"]
+    assert [p.hi for p in found] == [False, True]
+    assert [p.up for p in found] == [True, False]
+    assert found[0].decision == pytest.approx(1e-6, abs=1e-8)
+    assert found[1].decision == pytest.approx(20e-6, abs=1e-8)
+    for item in found:
+        assert item.peak == pytest.approx(10e-3, rel=1e-3)
+        # opened 0.12 us into a 0.2 us fall: 4 mA left
+        assert item.turn_off == pytest.approx(4e-3, rel=1e-2)
+    # energy: 1.49 V (or 1.0 V) times the 0.2 us triangle's 1 nC
+    assert found[0].energy_out == pytest.approx(1.49 * 1e-9, rel=1e-2)
+    assert found[0].energy_sto == pytest.approx(0.0, abs=1e-15)
+    assert found[1].energy_sto == pytest.approx(1.0 * 1e-9, rel=1e-2)
+
+
+def test_find_packets_switch_never_opens():
+    wave = synthetic_run()
+    wave["gps"] = np.full_like(wave["time"], 1.5)
+    with pytest.raises(MeasureError):
+        measure.find_packets(
+            wave, 1.5, fire="fire", decision="cmp_clk", select="sel", hi="hi", up="up",
+            rail_node="vout", coil="coil", gate_out="gpo", gate_sto="gps",
+            node_out="vout", current_out="i_out", node_sto="vsto", current_sto="i_sto")
+
+
+def test_available_power():
+    assert Outside().p_available == pytest.approx(4.5e-6)
