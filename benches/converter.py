@@ -30,7 +30,11 @@ TRIM_TEMPERATURE = 27
 TRIM_RAIL        = 1.5
 TRIM_STORAGE     = 1.0          # V, nominal mix of the one trim
 P_CTRL_ESTIMATE  = 0.25e-6      # W, control power the model adds to the load
-STORAGE_DROP     = 0.05         # V, storage switch drop the model allows for
+# Storage switch drop as the model allows for it: the switch's gate drive is
+# VSTO, less a threshold that the well bias raises near 0.73 V. Fitted to the
+# codes that settled at typical for storage at 0.8, 1.0 and 1.4 V.
+DROP_SCALE       = 0.0147       # V*V
+DROP_KNEE        = 0.733        # V
 
 CLOCK_PERIOD     = 10e-6
 CLOCK_DELAY      = 5e-6         # first rising edge
@@ -40,7 +44,7 @@ FIRST_FIRE       = 65e-6        # cycle 1 rise of the first frame after reset
 WINDOW_START     = 25e-6        # eight whole frames from here
 PACKETS          = 8
 CONFIRM_FRAMES   = 2
-CONFIRM_TRIES    = 6
+CONFIRM_TRIES    = 8
 RAIL_MARGIN      = 0.025        # V, start the rail this far off 1.5 V to force a path
 
 # Gear integration, because the kit's body-resistance nodes ring point to
@@ -313,34 +317,51 @@ def note(log, line):
     print(f"* {line}", file=sys.stderr, flush=True)
 
 
-def confirm_code(env, header, state, ncode, path, code, pmos_step, vvp, log):
-    """Step the code until it and the code below give opposite UP."""
+def confirm_code(env, header, state, ncode, path, code, vvp, log):
+    """Search for the code that gives UP = 0 while the code below gives UP = 1.
+
+    Each run fires two frames: the controller steps the code after the first,
+    so one run tests two neighbouring codes. Until the answer changes sign
+    the search steps away by 2, 4, 8 codes, then it bisects. Returns the
+    settled code and True, or the model's code and False when the packets
+    go elsewhere or nothing settles, so the eight-packet run still shows
+    what the circuit does.
+    """
     rail = PARTS.v_rail
     vout_start = rail - RAIL_MARGIN if path == "out" else rail + RAIL_MARGIN
     stop = FIRST_FIRE + (CONFIRM_FRAMES - 1) * FRAME + 6e-6
+    start_code, step = code, CONFIRM_FRAMES
+    highest_up, lowest_down = None, None
     for attempt in range(CONFIRM_TRIES):
         codes = (code, state.code_sto) if path == "out" else (state.code_out, code)
         wave, _ = run_converter(env, f"confirm_{path}_{attempt}", header, state, ncode,
                                 codes, vout_start, stop, vvp)
         packets = packets_of(wave, rail)
         if len(packets) != CONFIRM_FRAMES or any(p.path != path for p in packets):
-            raise measure.MeasureError(
-                f"confirm {path}: packets went to {[p.path for p in packets]}")
-        answers = [p.up for p in packets]
-        note(log, f"confirm {path} from code {code}: UP {answers}, turn-off "
-                  f"{[round(p.turn_off * 1e3, 3) for p in packets]} mA")
-        if answers[0] != answers[1]:
-            # first frame at code, second at code +-1
-            return code if not answers[0] else code + 1
+            note(log, f"confirm {path}: packets went to {[p.path for p in packets]}, "
+                      f"model code {start_code} kept")
+            return start_code, False
 
-        # jump by the current left at turn-off, at least the two codes tried
-        first = packets[0]
-        node = PARTS.v_rail if path == "out" else env["vsto"]
-        slope = (node - state.v_in) / PARTS.inductance
-        jump = round(first.turn_off / slope / pmos_step)
-        sign = 1 if answers[0] else -1
-        code = max(0, min(127, code + sign * max(CONFIRM_FRAMES, abs(jump))))
-    raise measure.MeasureError(f"confirm {path}: no settled code after {CONFIRM_TRIES} runs")
+        tried = [code, code + (1 if packets[0].up else -1)]
+        note(log, f"confirm {path}: codes {tried} give UP {[p.up for p in packets]}, turn-off "
+                  f"{[round(p.turn_off * 1e3, 3) for p in packets]} mA")
+        for tried_code, packet in zip(tried, packets):
+            if packet.up:
+                highest_up = tried_code if highest_up is None else max(highest_up, tried_code)
+            else:
+                lowest_down = tried_code if lowest_down is None else min(lowest_down, tried_code)
+
+        if highest_up is not None and lowest_down is not None:
+            if lowest_down - highest_up <= 1:
+                return max(0, min(127, highest_up + 1)), True
+            code = (highest_up + lowest_down) // 2
+        else:
+            step *= 2
+            code = tried[1] + (step if packets[0].up else -step)
+        if not 0 <= code <= 127:
+            break
+    note(log, f"confirm {path}: no settled code, model code {start_code} kept")
+    return start_code, False
 
 
 # ---------------------------------------------------------------------------
@@ -352,7 +373,7 @@ def logic_deck(env, header, codes, cdl):
     kit = sorted({name.lower() for name in CELL_PATTERN.findall(netlist)} |
                  {"sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__buf_2"})
     init = " ".join("vdd" if bit else "0" for bit in bits(codes[0], 7) + bits(codes[1], 7))
-    start = WINDOW_START + 19 * CLOCK_PERIOD
+    start = logic_window(0)
     lines = [
         "controller gate netlist, one frame",
         header,
@@ -378,15 +399,28 @@ def logic_deck(env, header, codes, cdl):
         ".option reltol=1e-4",
         ".control",
         "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
         "save i(vdd)",
         "run",
-        f"meas tran charge integ i(vdd) from={start:.9g} to={start + FRAME:.9g}",
-        f"let logic_nw = -charge * {rail} / {FRAME} * 1e9",
-        "print logic_nw",
+        "wrdata supply.txt i(vdd)",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def logic_window(offset):
+    """One frame of the gate-level run, starting a quarter cycle after an edge."""
+    return WINDOW_START + 19 * CLOCK_PERIOD + CLOCK_PERIOD / 4 + offset
+
+
+def logic_power(env, header, codes, cdl):
+    folder = env["folder"] / "logic"
+    spice.run(logic_deck(env, header, codes, cdl), folder, "logic")
+    wave = measure.read_wrdata(folder / "supply.txt", ["i(vdd)"])
+    current = measure.average(wave["time"], wave["i(vdd)"], logic_window(0), logic_window(FRAME))
+    return -current * PARTS.v_rail
 
 
 def check_ctrl_ports(cdl):
@@ -440,14 +474,14 @@ def main():
 
     # model's steady state
     p_rail = PARTS.p_load + P_CTRL_ESTIMATE
-    state = steady_state(env["vsto"], t_n, p_rail, pmos, STORAGE_DROP, PARTS)
+    drop = DROP_SCALE / (env["vsto"] - DROP_KNEE)
+    state = steady_state(env["vsto"], t_n, p_rail, pmos, drop, PARTS)
     note(log, f"model: VIN {state.v_in * 1e3:.1f} mV, peak {state.i_peak * 1e3:.2f} mA, "
                f"codes {state.code_out}/{state.code_sto}, output share {state.share_out:.2f}")
 
     # confirm each path's code on transistors
-    pmos_step = (pmos[-1] - pmos[0]) / (len(pmos) - 1)
-    code_out = confirm_code(env, header, state, ncode, "out", state.code_out, pmos_step, vvp, log)
-    code_sto = confirm_code(env, header, state, ncode, "sto", state.code_sto, pmos_step, vvp, log)
+    code_out, out_ok = confirm_code(env, header, state, ncode, "out", state.code_out, vvp, log)
+    code_sto, sto_ok = confirm_code(env, header, state, ncode, "sto", state.code_sto, vvp, log)
 
     # eight packets
     stop = WINDOW_START + PACKETS * FRAME + 2e-6
@@ -455,16 +489,17 @@ def main():
                               state.v_out, stop, vvp)
 
     # logic supply from the gate netlist
-    logic_text, _ = spice.run(logic_deck(env, header, (code_out, code_sto), cdl),
-                              folder / "logic", "logic")
-    p_logic = spice.printed(logic_text, "logic_nw") * 1e-9
+    p_logic = logic_power(env, header, (code_out, code_sto), cdl)
 
     figures = measure.converter_figures(
         wave, packets_of(wave, PARTS.v_rail), WINDOW_START, WINDOW_START + PACKETS * FRAME,
         PARTS, p_logic, CONTROL_PINS)
+    figures["codes_confirmed"] = int(out_ok) + int(sto_ok)
+    if out_ok:
+        figures["code_err_out"] = code_out - state.code_out
+    if sto_ok:
+        figures["code_err_sto"] = code_sto - state.code_sto
     figures.update({
-        "code_err_out": code_out - state.code_out,
-        "code_err_sto": code_sto - state.code_sto,
         "code_out": code_out,
         "code_sto": code_sto,
         "ncode": ncode,

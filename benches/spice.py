@@ -91,17 +91,6 @@ def run(deck_text, folder, name):
     return text, cpu
 
 
-def printed(log_text, name):
-    """A figure printed by the deck as 'name = value'."""
-    matches = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", log_text, flags=re.M | re.I)
-    if not matches:
-        raise SimulationError(f"no value printed for {name}")
-    try:
-        return float(matches[-1])
-    except ValueError as error:
-        raise SimulationError(f"{name}: {matches[-1]} is not a number") from error
-
-
 def children_cpu():
     """CPU seconds of every ngspice run so far."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
