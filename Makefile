@@ -13,7 +13,7 @@ BUILD     := build/ctrl
 
 export PDK_ROOT FLOW_HOME
 
-.PHONY: all test converter signoff check clean
+.PHONY: all test converter signoff check stuck-hi clean
 
 all: $(BUILD)/ctrl.cdl $(BUILD)/ctrl_cosim.vvp
 
@@ -44,6 +44,15 @@ signoff: all
 	done
 
 check: test signoff
+
+# one-off run outside CI: the converter with the rail comparator's latch held
+# high, which the testbench must fail
+stuck-hi: all
+	rm -rf build/stuck_hi
+	git clone -q . build/stuck_hi
+	cd build/stuck_hi && patch -p1 < tests/cases/r1_hi_stuck_high.patch
+	mkdir -p build/stuck_hi/build && cp -r $(BUILD) build/stuck_hi/build/
+	cd build/stuck_hi && signoff sim signoff/osstegdrive.toml converter --corner tt --at vsto=1.0
 
 clean:
 	rm -rf build

@@ -52,6 +52,10 @@ RAIL_MARGIN      = 0.025        # V, start the rail this far off 1.5 V to force 
 CONVERTER_OPTIONS = "reltol=1e-3 method=gear"
 
 CONTROL_PINS = ["drv", "os", "cmp", "div"]
+
+# lower plates of the damped decoupling capacitors, at ground in steady state
+DAMPING_NODES = ["xcore.dmpdrv", "xcore.dmpos", "xcore.dmpcmp", "xcore.dmpdiv",
+                 "xcore.xpower.dmpo", "xcore.xpower.dmps"]
 CELL_PATTERN = re.compile(r"\bsky130_fd_sc_hd__\w+", re.I)
 
 
@@ -275,10 +279,14 @@ def converter_deck(env, header, state, ncode, codes, vout_start, stop, vvp):
         "* ---------------------------------------------------------------------------",
         "* Start from the model's steady state",
         "* ---------------------------------------------------------------------------",
+        "* The run starts from these values with no operating point, because the",
+        "* operating point of some circuit states never converges. Everything else",
+        "* starts at zero and settles within the reset, ahead of the window.",
         f".ic v(vin_ext)={state.v_in:.6f} v(vin)={state.v_in:.6f} v(lx)={state.v_in:.6f}",
         f"+ v(vout_ext)={vout_start:.6f} v(vout)={vout_start:.6f} v(vdd)={vout_start:.6f}",
         f"+ v(vsto_ext)={env['vsto']:.6f} v(vsto)={env['vsto']:.6f}",
-        f".tran 10n {stop:.9g} 0 1u",
+        "+ " + " ".join(f"v({node})=0" for node in DAMPING_NODES),
+        f".tran 10n {stop:.9g} 0 1u uic",
         f".option {CONVERTER_OPTIONS}",
         ".control",
         "set num_threads=1",
