@@ -45,7 +45,7 @@ let step = 0
 while step < 13
   let middle = 0.5*(low + high)
   alter vrail dc = $&middle
-  tran 5n 16u
+  tran 5n 16u 0 100n
   meas tran vhi find v(hi) at=15.5u
   meas tran vsup find v(vdd) at=15.5u
   if vhi > 0.5*vsup
@@ -66,7 +66,7 @@ let offset_mV = 1000*(threshold/2 - 0.75)
 * kickback 0.5 mV above the threshold, delay 10 mV above it
 * Frames 2 and 4 decide low, so frames 3 and 5 must set HI.
 alter vrail dc = $&threshold
-tran 5n 176u
+tran 5n 176u 0 100n
 meas tran vsup find v(vdd) at=90u
 let vmid = 0.5*vsup
 meas tran vlow2 find v(hi) at=70u

@@ -63,7 +63,7 @@ let sign = -1
 
 * attenuation from the PMOS phase, and supply energy over one frame with
 * the idle current taken at 4 us
-tran 20n 16u
+tran 20n 16u 0 200n
 meas tran gl_low find v(xdut.gl) at=10.75u
 meas tran gl_high find v(xdut.gl) at=10.9u
 meas tran lx_low find v(lx) at=10.75u
@@ -85,7 +85,7 @@ foreach path 0 1
     let middle = 0.5*(low + high)
     alterparam dlx = $&middle
     reset
-    tran 20n 14.95u
+    tran 20n 14.95u 0 200n
     meas tran vup find v(up) at=14.9u
     meas tran vsup find v(vdd) at=14.9u
     if vup > 0.5*vsup
@@ -121,7 +121,7 @@ while sign < 2
     alterparam dlx = $&level
     alterparam sel = $&path
     reset
-    tran 20n 15.5u
+    tran 20n 15.5u 0 200n
     meas tran vsup find v(vdd) at=14.9u
     let vmid = 0.5*vsup
     meas tran t_strobe when v(strobe)=vmid rise=1

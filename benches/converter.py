@@ -391,7 +391,9 @@ def logic_deck(env, header, codes, cdl):
         f"VBENCH vbench 0 {rail}",
         f"VCLK clk_s 0 PULSE(0 {rail} {CLOCK_DELAY} 2n 2n {CLOCK_PERIOD / 2 - 2e-9:.9g} {CLOCK_PERIOD})",
         f"VRST rst_s 0 PWL(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 2e-9:.9g} {rail})",
-        f"VHI hi_s 0 PULSE(0 {rail} {start + 6e-6:.9g} 2n 2n {FRAME / 2:.9g} {FRAME:.9g})",
+        "* HI high from reset moves SEL and PCODE in the frame measured, and UP",
+        "* following BIAS_EN steps a code, so the frame carries both of its changes.",
+        f"VHI hi_s 0 {rail}",
         "XBCLK clk_s 0 0 vbench vbench clk sky130_fd_sc_hd__buf_4",
         "XBRST rst_s 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2",
         "XBHI hi_s 0 0 vbench vbench hi sky130_fd_sc_hd__buf_2",
@@ -404,14 +406,15 @@ def logic_deck(env, header, codes, cdl):
         lines.append(f"CL{index} {node} 0 10f")
     lines += [
         f".tran 10n {start + FRAME + 2e-6:.9g} 0 1u",
+        "* The kit cells' flops drop clock edges at reltol 1e-3.",
         ".option reltol=1e-4",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save i(vdd)",
+        "save i(vdd) v(fire)",
         "run",
-        "wrdata supply.txt i(vdd)",
+        "wrdata supply.txt i(vdd) v(fire)",
         ".endc",
         ".end",
     ]
@@ -419,14 +422,23 @@ def logic_deck(env, header, codes, cdl):
 
 
 def logic_window(offset):
-    """One frame of the gate-level run, starting a quarter cycle after an edge."""
-    return WINDOW_START + 19 * CLOCK_PERIOD + CLOCK_PERIOD / 4 + offset
+    """A frame from a quarter cycle after an edge, clear of the first frame
+    after reset, which still gives back charge stored during the reset."""
+    return WINDOW_START + 19.25 * CLOCK_PERIOD + offset
 
 
 def logic_power(env, header, codes, cdl):
     folder = env["folder"] / "logic"
     spice.run(logic_deck(env, header, codes, cdl), folder, "logic")
-    wave = measure.read_wrdata(folder / "supply.txt", ["i(vdd)"])
+    wave = measure.read_wrdata(folder / "supply.txt", ["i(vdd)", "v(fire)"])
+
+    # A skipped clock edge would shift the frame, so FIRE must rise exactly once
+    # in the window, at cycle 1 of the second frame.
+    fires = measure.crossings(wave["time"], wave["v(fire)"], PARTS.v_rail / 2, "rise")
+    fires = fires[(fires > logic_window(0)) & (fires < logic_window(FRAME))]
+    expected = FIRST_FIRE + FRAME
+    if len(fires) != 1 or abs(fires[0] - expected) > CLOCK_PERIOD / 4:
+        raise measure.MeasureError(f"logic run: FIRE at {list(fires)}, expected {expected}")
     current = measure.average(wave["time"], wave["i(vdd)"], logic_window(0), logic_window(FRAME))
     return -current * PARTS.v_rail
 

@@ -105,3 +105,84 @@ fixed in the plan. The last column names the test or run that covers it now.
      - minor
      - Corrected to CIN (20 kOhm || Rin) = 2.2 ms.
      - no test. The converter bench prints vin_eq_mV beside vin_avg_mV.
+
+2. Second review
+================
+
+A second reading of the plan against the specification, again without
+simulation, found the three cases below. Each held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The plan has one configuration, of kind models, and nothing makes the
+       converter load the extracted netlists of the drawn blocks. A layout with
+       a DRC error, a missing strap or twice the estimated LX capacitance would
+       still pass every converter row on schematics.
+     - major
+     - Each drawn block gets a configuration of kind analog. The converter
+       testbench loads the extracted netlists and fails when one is missing or
+       older than its layout. Not built yet, because no block is drawn.
+     - pending rows layout_power_stage, layout_drivers, layout_cmp_zcs and
+       extracted_converter
+   * - S2
+     - The run starts VIN at the model's equilibrium. If that is 15 mV above the
+       circuit's own, the input capacitor gives up about 0.26 uW over the run,
+       and a converter that nets 2.1 uW reads 2.3 uW.
+     - major
+     - pnet_uW takes out the input capacitor's share of the delivered power at
+       the run's own efficiency. The raw figure is printed as pnet_raw_uW and
+       the capacitor's power as pcin_uW.
+     - tests/test_measure.py (borrowed power, corrected delivery), converter
+       figures pcin_uW and pnet_raw_uW at every corner
+   * - S3
+     - Reset held with the generator connected lets VIN charge to 600 mV, so the
+       first packets peak near 19 mA, MPO opens on about 12 mA, and LX passes
+       1.95 V before STROBE. Every transistor run starts in steady state.
+     - major
+     - A start sequence with a shorter tN until VIN nears 300 mV, and a
+       transistor run from reset at 600 mV that checks LX, the current at PMOS
+       turn-off and VOUT. Not built yet.
+     - pending row startup_from_reset
+
+3. One-off runs
+===============
+
+R1 asks for one run, outside CI, with the output comparator's latch held high.
+tests/cases/r1_hi_stuck_high.patch ties both inputs of the latch's reset gate
+to VDD in a copy of the project, and ``make stuck-hi`` runs the converter
+testbench on that copy at typical with storage at 1.0 V.
+
+The run below was made on the schematic with that patch, at typical, storage
+at 1.0 V. The rail fell to 1.455 V with every packet in storage, so rows 1 and
+3 alone would have passed. packets_ok fails, and so do the project's rows on
+the paths used and on the confirmed codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Stuck HI
+     - Limit
+   * - packets_ok
+     - 4
+     - at least 8
+   * - paths_used
+     - 1
+     - at least 2
+   * - codes_confirmed
+     - 1
+     - at least 2
+   * - vout_min_V
+     - 1.455
+     - at least 1.44
+   * - vin_avg_mV
+     - 297.1
+     - 260 to 340

@@ -39,8 +39,97 @@ Storage switch loss at 0.8 V
    L = 0.2 um, which gives about 0.84 uW. Its leakage at ff_hot stays near
    2.4 nW.
 
-2. Controller
-=============
+2. One-shot
+===========
+
+On-times disturbed by a shared bias
+   PMOS mirror outputs switched on in each phase dumped charge into a 100 nA
+   weak-inversion reference and moved the on-times by about 100 ns. The delays
+   now come from RC ramps charged from the rail through res_high_po, compared
+   with a half-rail threshold sampled when BIAS_EN rises, so no bias node is
+   shared between phases.
+
+No comparator headroom at ss_cold
+   pfet_01v8 needs 0.9 to 1.0 V of gate drive at 100 nA, which left about
+   0.4 V for a PMOS-input comparator at 1.4 V. The ramps are compared at half
+   the rail with an NMOS pair.
+
+Resistor parasitics of another model file
+   The first sizing used a model file whose res_high_po carries 142 fF at each
+   end of a 2 MOhm resistor, against 36 fF in the models that sign-off loads,
+   so tN came out 20% short. Every size was redone against the sign-off models.
+
+Uneven code steps
+   Equal minimum switches under every code capacitor made the carry steps 18%
+   larger (7.9 ns at ss_cold) through their off-state junctions. Each bit's
+   switch is now 2^k copies of one device, so the junctions scale with the
+   weight, and the steps vary by 8% or less.
+
+DAMP ahead of STROBE
+   DAMP rose 0.7 ns before STROBE fell. DAMP is now gated by STROBE itself.
+
+Done latches flipping between time steps
+   Static NAND done latches flipped, or settled half-way, during long time
+   steps while their set input was idle, which made tN 10 to 50% short and
+   gave 7 ns glitches on three PMOS codes. The done flags are now charge held
+   on 20 fF MIM capacitors and cleared while FIRE is low.
+
+Strobe delay following PCODE
+   The strobe delay moved by 0.9 ns with PCODE and spread 2.4 times over the
+   corners. It now starts from a clean edge after PON and detects a rising RC
+   node, which spreads 2.1 times.
+
+Slow threshold wake-up at ss_cold
+   The charge-sharing switch took 2.9 us to wake the threshold at ss_cold. A
+   4 um switch takes 40 ns, and the receiving capacitor is 2% larger to cancel
+   that switch's gate coupling.
+
+Short-channel leakage at ff_hot
+   Short PMOS devices leaked 1 to 38 nA at ff_hot, 61 nW idle, and let the held
+   threshold creep by 2 mV/us. Those devices are now longer, and the flags are
+   set by NMOS devices.
+
+3. Comparators and divider
+==========================
+
+Latch loading as offset
+   The SR latch loaded each StrongARM output differently, depending on the
+   state it held, which gave cmp_out 3 mV of offset. Two equal inverters now
+   sit on each output ahead of the latch, in both comparators.
+
+Kick on a floating node input
+   The ZCS comparator's evaluation kick landed on the node-side attenuator
+   input, which the weak multiplexer leaves nearly floating (740 kOhm through
+   the storage transmission gate at 0.8 V, ss_cold). The offset was -46 mV. A
+   0.8 pF hold capacitor on that input holds it. A copy of the multiplexer on
+   the LX side was tried first and made LX lag by 130 ns at ss_cold.
+
+Drains above the rail at evaluation
+   The input pair drew part of its channel charge from the precharged drains,
+   which rose up to 0.7 V above the rail (2.28 V at ff_hot). The drain
+   precharge now releases later, after four inverters and with a wider
+   precharge switch in cmp_out, after two inverters in cmp_zcs.
+
+Kit delay cell aborting at ss
+   sky130_fd_sc_hd__dlygate4sd3_1 aborts ngspice at the ss corner ("Dsub is
+   negative", in its pfet_01v8_hvt of w = 0.42, l = 0.5). A 100 kOhm
+   res_high_po with a 20 fF MIM capacitor gives the delay instead.
+
+Delay inverters overshooting
+   Long-channel inverters used as a delay overshot their rails by 0.25 to
+   0.39 V, which took a terminal pair to 1.95 V. They were replaced by the same
+   RC delay.
+
+Latch mismatch at 1.2 V common mode
+   On the rail path the ZCS latch's mismatch dominated, with a sigma of
+   11.7 mV. The latch NMOS is now w = 4, l = 0.3 um and the pair w = 6,
+   l = 0.5 um, which gives 4.9 mV.
+
+Divider switch leakage
+   The divider's top PMOS at l = 0.15 um leaked 79 nW at ff_hot. At w = 6,
+   l = 0.35 um the divider takes 34.6 nW there.
+
+4. Controller
 
 ZCS reset racing the UP sample
    ZRST was first asserted at cycle 1 fall, the same edge at which the code
@@ -49,7 +138,50 @@ ZCS reset racing the UP sample
    cycle 2 rise, half a cycle after the sample.
 
 Missed clock edge in a gate-level run
-   A transistor run of the controller's gate netlist at the default reltol of
-   1e-3 with a 1 us step limit skipped a rising clock edge, and the frame
-   counter fell one cycle behind. Every deck of the project runs at
-   reltol = 1e-4, at which the same run counts correctly.
+   A transistor run of the controller's gate netlist at reltol = 1e-3 with a
+   1 us step limit skipped clock edges, and the frame fell one or more cycles
+   behind, with the trapezoidal rule and with Gear alike. The gate-level run
+   stays at reltol = 1e-4, and the converter testbench fails it unless FIRE
+   rises exactly once in the frame it measures, where the frame puts it.
+
+5. Converter testbench
+======================
+
+Every clock edge counted twice
+   The first co-simulation fed the kit-buffered clock to d_cosim through an
+   adc_bridge with two thresholds. Between them the bridge gives an unknown
+   level, and Icarus took 0 to X and X to 1 as two rising edges, so frames
+   came every 160 us. The bridges now have one threshold, at half the rail.
+
+Time reversal in the Icarus shim
+   An analog time step rejected after a clock edge had reached Icarus made the
+   shim report a time reversal. The controller now makes its own 100 kHz clock
+   in the co-simulation wrapper, and a source with edges at every half period
+   puts solver breakpoints on them.
+
+Sub-nanosecond steps after every control edge
+   Each supply pin's 1 nH with the on-chip capacitance formed a resonator of
+   Q near 100 that rang for hundreds of nanoseconds after every control edge,
+   and the trapezoidal rule made the kit's body-resistance nodes ring point
+   to point. A two-frame run took 160 s. Damped decoupling on every supply pin
+   (a MIM capacitor in series with about sqrt(L/C) of res_high_po) and Gear
+   integration at reltol = 1e-3 bring it to about 60 s.
+
+Operating point that never converged
+   With the output comparator's latch held high, neither gmin nor source
+   stepping found an operating point, and the first time point failed. Every
+   converter run now starts from initial conditions on the large capacitors
+   and the damping nodes, with no operating point, and the window of figures
+   starts after the reset.
+
+Logic power from ngspice's integral
+   meas integ of the logic supply current gave -68 nW in one run, where the
+   trapezoidal sum of the same samples gives 32 nW. The supply current is now
+   written out and integrated by the testbench's own tested code.
+
+Storage code search stuck at 0.8 V
+   At storage 0.8 V the storage switch has too little gate drive to carry
+   reverse current, so it commutates by itself and LX rings once the current
+   reaches zero. Past that point the current at turn-off says nothing about the
+   code, and a search that stepped by it stalled. The code search now doubles
+   its step until UP changes sign and then bisects.
