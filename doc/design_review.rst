@@ -1,5 +1,5 @@
 .. ---------------------------------------------------------------------------
-.. design_review.rst  Findings of the plan's reviews and their cover
+.. design_review.rst  Findings of the architecture reviews and their cover
 .. ---------------------------------------------------------------------------
 
 ============================
@@ -9,9 +9,10 @@ osstegdrive design review
 1. First review
 ===============
 
-The plan was read against the specification by reviewers who took no part in
-it. Each finding below was shown with a concrete failing case and has been
-fixed in the plan. The last column names the test or run that covers it now.
+The architecture (osstegdrive architecture, sections 1 to 8) was read against
+the specification by reviewers who took no part in it. Each finding below was
+shown with a concrete failing case and has been fixed in the architecture. The
+last column names the test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -95,7 +96,7 @@ fixed in the plan. The last column names the test or run that covers it now.
        registers are clock-gated once a frame.
      - converter figure pctrl_logic_nW at typical
    * - R11
-     - The specification gives both comparators a mismatch run, the plan only one.
+     - The specification gives both comparators a mismatch run, the architecture only one.
      - minor
      - A cmp_zcs bench with 30 samples and a row of 3 sigma 30 mV.
      - cmp_zcs offset_mV, 30 samples at every corner
@@ -109,8 +110,9 @@ fixed in the plan. The last column names the test or run that covers it now.
 2. Second review
 ================
 
-A second reading of the plan against the specification, again without
-simulation, found the three cases below. Each held for the plan as written.
+A second reading of the architecture against the specification, again without
+simulation, found the three cases below. Each held for the architecture as
+written.
 
 .. list-table::
    :header-rows: 1
@@ -122,7 +124,7 @@ simulation, found the three cases below. Each held for the plan as written.
      - Fix
      - Covered by
    * - S1
-     - The plan has one configuration, of kind models, and nothing makes the
+     - The architecture has one configuration, of kind models, and nothing makes the
        converter load the extracted netlists of the drawn blocks. A layout with
        a DRC error, a missing strap or twice the estimated LX capacitance would
        still pass every converter row on schematics.

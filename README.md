@@ -97,3 +97,32 @@ co-simulation the eight-packet run takes about 2.5 CPU-minutes (figure cpu_s).
 Net power is corrected for the energy that the input capacitor gives up or
 takes during the run, at the run's own efficiency, so that a start away from
 the true equilibrium does not count as harvest.
+
+## 5. Design notes
+
+The one-shot's delays are RC ramps charged from the rail through res_high_po
+into binary-weighted MIM arrays and compared with half the rail, so each
+delay goes as R x C and the rail cancels. Its bias is that half-rail threshold,
+sampled onto two 200 fF capacitors when BIAS_EN rises, and the ramp
+comparators draw current only in their own phase, so nothing is biased between
+packets.
+
+The storage switch's gate edge couples about 180 mV into LX at storage 1.0 V.
+The ZCS comparator therefore sees a rise until the reverse current at turn-off
+is large enough to cancel it, and the storage path settles with a few tenths
+of a milliampere of reverse current (izcs_pct up to 6.6%, within the 10%
+limit). At storage 0.8 V the storage switch cannot carry reverse current and
+commutates by itself at zero current, which the code search in the testbench
+allows for.
+
+The controller asserts ZRST at cycle 2 rise, half a cycle after it samples UP
+at cycle 1 fall, because a reset on the sampling edge races the clock-gated
+code registers. NCODE goes from its pins straight to the one-shot.
+
+## 6. Open items
+
+signoff/pending lists every row that is not met and every part that is not
+built yet, with its reason. This release has no layout, so every figure above
+comes from schematics with estimated wire loads. The full model, the
+controller's own testbench and flow, the datasheet, the layout fault, the
+logic fault and the second circuit fault are still to come.
