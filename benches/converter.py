@@ -2,12 +2,6 @@
 # ---------------------------------------------------------------------------
 # converter.py  Whole-converter testbench on transistors
 # ---------------------------------------------------------------------------
-"""Trim, steady state, code confirmation and the eight-packet run.
-
-Runs under signoff as a command bench: SIGNOFF_HEADER, SIGNOFF_NETLIST,
-SIGNOFF_DIR, SIGNOFF_TEMP and SIGNOFF_VSTO come from the environment.
-"""
-
 import os
 import re
 import sys
@@ -60,17 +54,15 @@ CELL_PATTERN = re.compile(r"\bsky130_fd_sc_hd__\w+", re.I)
 
 
 def environment():
-    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"]
+    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VSTO"]
     missing = [name for name in needed if not os.environ.get(name)]
     if missing:
         sys.exit(f"converter: missing environment {missing}")
-    vsto = float(os.environ.get("SIGNOFF_VSTO", "1.0"))
     return {
         "header": os.environ["SIGNOFF_HEADER"],
         "netlist": Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
         "folder": Path(os.environ["SIGNOFF_DIR"]),
-        "temperature": float(os.environ["SIGNOFF_TEMP"]),
-        "vsto": vsto,
+        "vsto": float(os.environ["SIGNOFF_VSTO"]),
     }
 
 
