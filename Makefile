@@ -10,12 +10,34 @@ CORNER    ?= tt
 LIBERTY   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 RTL       := rtl/clock_gate.sv rtl/ctrl.sv
 BUILD     := build/ctrl
+DRAWN     := power_stage drivers cmp_zcs
+GDS       := $(DRAWN:%=build/gds/%.gds)
+MERGED    := $(DRAWN:%=build/merged/%.spice)
+
+CROSSINGS        := ss_hot ff_cold_low ff_hot_low ss_cold_rc_low ff_hot_rc_high
+CROSSING_BENCHES := power_stage drivers cmp_out cmp_zcs cmp_zcs_range divider oneshot
 
 export PDK_ROOT FLOW_HOME
 
-.PHONY: all test converter signoff check stuck-hi clean
+.PHONY: all layout pictures test converter signoff check stuck-hi crossings clean
 
-all: $(BUILD)/ctrl.cdl $(BUILD)/ctrl_cosim.vvp
+all: $(BUILD)/ctrl.cdl $(BUILD)/ctrl_cosim.vvp $(MERGED)
+
+# drawn blocks, one script for all three
+layout: $(GDS)
+
+$(GDS) &: layout/core.py
+	$(PYTHON) layout/core.py build/gds
+
+# layout pictures for the documents
+pictures: $(GDS)
+	for cell in $(DRAWN); do $(PYTHON) doc/plot_layout.py build/gds/$$cell.gds doc/layout_$$cell.png; done
+
+# extracted netlists, capacitance only, parallel fingers merged
+build/merged/%.spice: build/gds/%.gds circuits/%.spice signoff/%.toml flow/merge_fingers.py
+	mkdir -p build/merged
+	signoff extract signoff/$*.toml $* > build/merged/$*.log
+	$(PYTHON) flow/merge_fingers.py build/extracted/$*.spice $@
 
 # controller gate netlist, written as kit cells
 $(BUILD)/ctrl.v: $(RTL) flow/synth.tcl
@@ -53,6 +75,23 @@ stuck-hi: all
 	cd build/stuck_hi && patch -p1 < tests/cases/r1_hi_stuck_high.patch
 	mkdir -p build/stuck_hi/build && cp -r $(BUILD) build/stuck_hi/build/
 	cd build/stuck_hi && signoff sim signoff/osstegdrive.toml converter --corner tt --at vsto=1.0
+
+# one-off runs outside CI: each block testbench at the range crossings,
+# tabulated in doc/crossings.rst
+crossings: all
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	$(MAKE) -j4 $(CROSSING_BENCHES:%=crossing-%)
+	$(PYTHON) doc/crossings.py build/crossings doc/crossings.rst \
+	    "make crossings at commit $$(git rev-parse --short HEAD) on $$(date +%F)"
+
+crossing-%:
+	for corner in $(CROSSINGS); do \
+	    rm -f build/signoff/crossings.sim.$*/spec/table.md; \
+	    signoff sim benches/crossings.toml $* --corner $$corner --samples 0 \
+	        > build/crossings/$$corner.$*.log 2>&1; \
+	    cp build/signoff/crossings.sim.$*/spec/table.md build/crossings/$$corner.$*.md || true; \
+	done
 
 clean:
 	rm -rf build

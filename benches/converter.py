@@ -43,9 +43,14 @@ RAIL_MARGIN      = 0.025        # V, start the rail this far off 1.5 V to force 
 
 # Gear integration, because the kit's body-resistance nodes ring point to
 # point under the trapezoidal rule and force sub-ns steps for microseconds.
-CONVERTER_OPTIONS = "reltol=1e-3 method=gear"
+# KLU gave the same figures as the default solver and runs a sixth faster here,
+# a third faster on the controller's gate netlist.
+CONVERTER_OPTIONS = "reltol=1e-3 method=gear klu"
 
 CONTROL_PINS = ["drv", "os", "cmp", "div"]
+
+# blocks that are drawn, and so must reach the bench extracted
+DRAWN = ["power_stage", "drivers", "cmp_zcs"]
 
 # lower plates of the damped decoupling capacitors, at ground in steady state
 DAMPING_NODES = ["xcore.dmpdrv", "xcore.dmpos", "xcore.dmpcmp", "xcore.dmpdiv",
@@ -58,9 +63,13 @@ def environment():
     missing = [name for name in needed if not os.environ.get(name)]
     if missing:
         sys.exit(f"converter: missing environment {missing}")
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    for cell in DRAWN:
+        if not re.search(rf"^\*\s*{cell}, extracted by ", netlist, re.M):
+            sys.exit(f"converter: {cell} is not in the netlist as extracted from its layout")
     return {
         "header": os.environ["SIGNOFF_HEADER"],
-        "netlist": Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
+        "netlist": netlist,
         "folder": Path(os.environ["SIGNOFF_DIR"]),
         "vsto": float(os.environ["SIGNOFF_VSTO"]),
     }
@@ -399,7 +408,7 @@ def logic_deck(env, header, codes, cdl):
     lines += [
         f".tran 10n {start + FRAME + 2e-6:.9g} 0 1u",
         "* The kit cells' flops drop clock edges at reltol 1e-3.",
-        ".option reltol=1e-4",
+        ".option reltol=1e-4 klu",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

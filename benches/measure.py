@@ -189,6 +189,12 @@ def worst_turn_off(packets):
     return max(shares)
 
 
+def turn_off_by_path(packets):
+    """Worst share of peak at turn-off for each path that carried a packet."""
+    return {path: worst_turn_off([p for p in packets if p.path == path])
+            for path in sorted({p.path for p in packets})}
+
+
 def pulse_widths(time, values, level):
     """Width of every complete high pulse, in order."""
     rises = crossings(time, values, level, "rise")
@@ -309,6 +315,7 @@ def converter_figures(wave, packets, start, stop, parts, p_logic, control_pins,
         "vout_min_V": extreme(time, rail, start, stop, "min"),
         "vout_max_V": extreme(time, rail, start, stop, "max"),
         "izcs_pct": 100 * worst_turn_off(inside),
+        **{f"izcs_{path}_pct": 100 * share for path, share in turn_off_by_path(inside).items()},
         "packets_ok": len(good),
         "packets_out": sum(p.path == "out" for p in inside),
         "paths_used": len({p.path for p in inside}),

@@ -77,12 +77,12 @@ XSTI STRB   VSS  VSS VDD VDD EVAL     sky130_fd_sc_hd__inv_2
 XSD1 EVAL  VSS VSS VDD VDD EVALN sky130_fd_sc_hd__inv_1
 XSD2 EVALN VSS VSS VDD VDD EVALD sky130_fd_sc_hd__inv_1
 
-XMIL DL GL SRC VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ WL = 3 um2 for 4.5 mV sigma
-XMIN DN GN SRC VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ WL = 3 um2 for 4.5 mV sigma
-XMT  SRC EVAL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail switch
+XMIL DL GL SRC VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ current at 0.62 V gates, WL = 4.2 um2 for 3.4 mV sigma
+XMIN DN GN SRC VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ current at 0.62 V gates, WL = 4.2 um2 for 3.4 mV sigma
+XMT  SRC EVAL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail switch, keeps SRC under 20 mV
 
-XMLNA OA OB DL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, the latch offset dominates at 1.2 V common mode
-XMLNB OB OA DN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, the latch offset dominates at 1.2 V common mode
+XMLNA OA OB DL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow against OA and OB load, l=0.3 for 7 mV sigma
+XMLNB OB OA DN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow against OA and OB load, l=0.3 for 7 mV sigma
 XMLPA OA OB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch, longer than minimum
 XMLPB OB OA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch, longer than minimum
 
@@ -94,23 +94,24 @@ XMRD DN EVALD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * ---------------------------------------------------------------------------
 * Output latch
 * ---------------------------------------------------------------------------
-* OA falls when GL is above GN. Both SA outputs see the same two inverters,
-* so the held state of the latch does not load one side more than the other.
-XIA  OA   VSS VSS VDD VDD SETB sky130_fd_sc_hd__inv_1
-XIB  OB   VSS VSS VDD VDD CLRB sky130_fd_sc_hd__inv_1
+* OA falls when GL is above GN. The first inverters are drawn rather than
+* taken from the kit. Their standard-threshold PMOS makes them trip near
+* 0.67 V on the slow tail of the StrongARM outputs at ss_cold, where a kit
+* inverter waits for 0.63 V. A length of 0.18 holds its leakage at ff_hot
+* near 2 nA, against 25 nA at 0.15.
+XIAP SETB OA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ standard threshold, l=0.18 against leakage
+XIAN SETB OA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeps the trip point high
+XIBP CLRB OB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ standard threshold, l=0.18 against leakage
+XIBN CLRB OB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeps the trip point high
 XIA2 SETB VSS VSS VDD VDD SETN sky130_fd_sc_hd__inv_1
 XIB2 CLRB VSS VSS VDD VDD CLRN sky130_fd_sc_hd__inv_1
 
 XSRA SETN QB        VSS VSS VDD VDD Q  sky130_fd_sc_hd__nand2_1
 XSRB CLRN Q    RSTB VSS VSS VDD VDD QB sky130_fd_sc_hd__nand3_1
 
-XBUF  QB VSS VSS VDD VDD UP    sky130_fd_sc_hd__inv_2
+* UP is a stronger copy of the set gate, so it rises one gate after SETN.
+* The latch holds it through QB.
+XBUF  SETN QB VSS VSS VDD VDD UP sky130_fd_sc_hd__nand2_2
 XTWIN Q  VSS VSS VDD VDD QLOAD sky130_fd_sc_hd__inv_1
-
-* estimated wire loads
-CWGL GL   VSS 3f
-CWGN GN   VSS 3f
-CWNI NI   VSS 5f
-CWEV EVAL VSS 5f
 
 .ends cmp_zcs

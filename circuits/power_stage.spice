@@ -29,10 +29,4 @@ XRDMO DMPO VSS  VSS sky130_fd_pr__res_high_po w=160 l=1 $ 4.5 Ohm, near sqrt(1 n
 XCDMS VSTO DMPS sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF on the storage pin
 XRDMS DMPS VSS  VSS sky130_fd_pr__res_high_po w=110 l=1 $ 7 Ohm, near sqrt(1 nH / 20 pF)
 
-* estimated wire loads
-CWGN  GN  VSS 100f
-CWGPO GPO VSS 100f
-CWGPS GPS VSS 250f
-CWLX  LX  VSS 300f
-
 .ends power_stage

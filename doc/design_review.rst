@@ -129,11 +129,15 @@ written.
        a DRC error, a missing strap or twice the estimated LX capacitance would
        still pass every converter row on schematics.
      - major
-     - Each drawn block gets a configuration of kind analog. The converter
-       testbench loads the extracted netlists and fails when one is missing or
-       older than its layout. Not built yet, because no block is drawn.
-     - pending rows layout_power_stage, layout_drivers, layout_cmp_zcs and
-       extracted_converter
+     - Each drawn block has a configuration of kind analog (DRC in both decks,
+       LVS, extraction and one row on the block). The sign-off configuration
+       simulates the three drawn blocks from their extracted netlists, which
+       signoff matches against the schematic and against a fresh extraction of
+       the layout, and the converter testbench fails unless each of the three
+       reaches it extracted. The Makefile rebuilds a netlist whenever its layout
+       changes.
+     - signoff/power_stage.toml, signoff/drivers.toml, signoff/cmp_zcs.toml, and
+       the converter rows of signoff/osstegdrive.toml in CI
    * - S2
      - The run starts VIN at the model's equilibrium. If that is 15 mV above the
        circuit's own, the input capacitor gives up about 0.26 uW over the run,
@@ -154,7 +158,53 @@ written.
        turn-off and VOUT. Not built yet.
      - pending row startup_from_reset
 
-3. One-off runs
+3. Review of the first landing
+==============================
+
+The first landing was read whole (every circuit, the converter testbench and
+its measurement code, the controller, the configuration and the list of open
+items) and its CI run repeated on a clean clone. Every converter and block row
+was met at the three corners on the schematic. The findings below are the
+ones that needed work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - The storage path settles with 0.1 to 0.6 mA of reverse current, because
+       the storage switch's gate edge couples into LX before the ZCS decision.
+       izcs reached 6.6% at ff_hot with storage at 1.4 V, and extraction adds
+       coupling.
+     - izcs is now printed for each path (izcs_out_pct, izcs_sto_pct). A
+       correction of the decision is due if either passes 8% after extraction.
+     - converter izcs_out_pct and izcs_sto_pct at every corner and storage
+       voltage, on the extracted blocks
+   * - L2
+     - The steady-state model missed the settled storage code by 16 at ff_hot
+       with storage at 0.8 V, which cost seven confirmation runs.
+     - The code search is kept. The storage switch's drop is to come from
+       block runs in the full model.
+     - converter code_err_sto and bench_cpu_s; pending row model
+   * - L3
+     - A start from reset with VIN at 600 mV: a shorter tN alone raises the
+       input resistance as 1/tN^2 and leaves VIN near 470 mV, so the first
+       full-length packets still peak near 15 mA.
+     - A start sequence that moves the packet rate or the codes with tN,
+       reviewed before it is built.
+     - pending row startup_from_reset
+   * - L4
+     - The README's results table was empty, and one heading in
+       doc/failures.rst had no underline.
+     - The table is filled by doc/results.py from the CI run, and the heading
+       is mended.
+     - README section 2
+
+4. One-off runs
 ===============
 
 R1 asks for one run, outside CI, with the output comparator's latch held high.

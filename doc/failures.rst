@@ -130,6 +130,7 @@ Divider switch leakage
    l = 0.35 um the divider takes 34.6 nW there.
 
 4. Controller
+=============
 
 ZCS reset racing the UP sample
    ZRST was first asserted at cycle 1 fall, the same edge at which the code
@@ -185,3 +186,52 @@ Storage code search stuck at 0.8 V
    reaches zero. Past that point the current at turn-off says nothing about the
    code, and a search that stepped by it stalled. The code search now doubles
    its step until UP changes sign and then bisects.
+
+Converter run on unmerged fingers
+   Magic extracts every finger of a switch as a device of its own, 2,007 in
+   the power stage alone. The eight-packet run at typical with those devices
+   was stopped after 16.8 CPU-minutes, against 3.1 on the schematic. The
+   converter now simulates the drawn blocks from their extracted netlists with
+   the parallel fingers of each device merged into one (flow/merge_fingers.py),
+   which took 2.7 CPU-minutes with every wiring capacitor kept.
+
+Figures read as missing their unit
+   At the fast and cold range crossings the divider settles to under 1 uV and
+   the switches leak a few pW, and signoff took settle_mv and leak_nw as
+   printed in the wrong unit and left the rows unmeasured. Both benches now
+   declare those figures as printed.
+
+6. Layout
+=========
+
+PMOS row cell read as a tap
+   The power stage's PMOS rows are one cell placed eight times. Magic reads a
+   p-diffusion in a cell with no n-well as a p-tap, which gave about 109,000
+   overlap and spacing errors. The n-well is now drawn in the row cell too.
+
+Dead time over 2 ns in the first drivers layout
+   NOFF and PON ran 80 to 100 um across the first cut, and the dead time at
+   ss_cold was 2.21 ns. The front ends of the PMOS chains now sit beside the
+   MN gate sense, NOFF and SEL run over the NMOS row away from PON, and the
+   chain devices carry met1 only under their buses, which gives 1.91 ns.
+
+Shorts and opens from crossing landings
+   po_3 was shorted to pmos_off by a met3 landing, and gn_3 went open when a
+   drain bus was shortened under its riser. po_3 now runs on met4 under the
+   sense column, and the riser starts inside the bus.
+
+Implant gaps between neighbours
+   Devices and rings of the same implant left gaps of 0.25 to 0.36 um, under
+   the 0.38 um spacing rule. Same-type implants are merged across each row.
+
+Dummies kept by LVS
+   Dummy fingers of the ZCS input pair with drain and source on SRC and the
+   gate on VSS stayed in the extracted netlist. Only a device whose drain,
+   gate and source share one net is dropped, so the dummy gates are tied to
+   SRC. Dummy attenuator units have both plates on VSS.
+
+Primitive geometry
+   A via1 on a 0.26 um source or drain strip needs the 0.085 um enclosure along
+   the strip only, and a licon array must keep 0.08 um inside the ends of its
+   li (li.5) at widths such as 1 and 2 um. The gate contact pad sat 0.12 um
+   from the strips (met1.2). Each was mended in the primitive.

@@ -25,7 +25,8 @@ def main(table_path, readme_path, run):
     _, tail = rest.split(END)
     text = (f"{START}\nThe table below was made by {run}. Each row gives its worst "
             f"figure over corners, storage voltages and mismatch samples, and its "
-            f"status says whether it comes from the schematic.\n\n{table}\n{END}")
+            f"status says whether it comes from the schematic or the extracted "
+            f"layout.\n\n{table}\n{END}")
     Path(readme_path).write_text(head + text + tail)
 
 

@@ -183,6 +183,16 @@ def test_worst_turn_off_both_orders():
         measure.worst_turn_off([])
 
 
+def test_turn_off_by_path_keeps_paths_apart():
+    out_small = packet(path="out", turn_off=0.2e-3, peak=10e-3)      # 2 %
+    out_large = packet(path="out", turn_off=0.5e-3, peak=10e-3)      # 5 %
+    sto = packet(path="sto", turn_off=-0.8e-3, peak=10e-3)           # 8 %, reverse current
+    for order in ([out_small, sto, out_large], [out_large, sto, out_small]):
+        shares = measure.turn_off_by_path(order)
+        assert shares == {"out": pytest.approx(0.05), "sto": pytest.approx(0.08)}
+    assert measure.turn_off_by_path([sto]) == {"sto": pytest.approx(0.08)}
+
+
 def synthetic_run():
     """Two packets: one to the rail at 10 us, one to storage at 30 us."""
     time = np.linspace(0, 40e-6, 40001)
