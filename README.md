@@ -28,16 +28,16 @@ up or down.
 
 The blocks are listed in the table below.
 
-| Block | File | Contents |
-|---|---|---|
-| power_stage | circuits/power_stage.spice | MN 2000/0.15 um, MPO 2000/0.25 um, MPS 6000/0.2 um (wells on VOUT), MD 1.4 kOhm damping switch, LX and rail capacitors |
-| drivers | circuits/drivers.spice | tapered chains with break-before-make sensed at the gate nodes, NOFF sense |
-| oneshot | circuits/oneshot.spice | RC ramps from res_high_po into binary-weighted MIM arrays, sampled half-rail threshold, sequencer |
-| cmp_out | circuits/cmp_out.spice | StrongARM with LVT pair, balanced input networks, SR latch |
-| cmp_zcs | circuits/cmp_zcs.spice | 3:4 MIM attenuators, node multiplexer, reset switches, StrongARM with LVT pair, SR latch |
-| divider | circuits/divider.spice | 4 MOhm res_high_po ladder, PMOS enable, 0.8 pF hold capacitor |
-| osstegdrive | circuits/osstegdrive.spice | analog core with one supply pin per block, and the whole IP with the controller |
-| ctrl | rtl/ctrl.sv | frame counter, frame timing, path select, two codes with warm start, clock-gated code registers |
+| Block | File | Contents | Layout |
+|---|---|---|---|
+| power_stage | circuits/power_stage.spice | MN 2000/0.15 um, MPO 2000/0.25 um, MPS 6000/0.2 um (wells on VOUT), MD 1.4 kOhm damping switch, LX and rail capacitors | drawn, 511 x 250 um |
+| drivers | circuits/drivers.spice | tapered chains with break-before-make sensed at the gate nodes, NOFF sense | drawn, 92 x 52 um |
+| oneshot | circuits/oneshot.spice | RC ramps from res_high_po into binary-weighted MIM arrays, sampled half-rail threshold, sequencer | schematic |
+| cmp_out | circuits/cmp_out.spice | StrongARM with LVT pair, balanced input networks, SR latch | schematic |
+| cmp_zcs | circuits/cmp_zcs.spice | 3:4 MIM attenuators, node multiplexer, reset switches, StrongARM with LVT pair, SR latch | drawn, 74 x 54 um |
+| divider | circuits/divider.spice | 4 MOhm res_high_po ladder, PMOS enable, 0.8 pF hold capacitor | schematic |
+| osstegdrive | circuits/osstegdrive.spice | analog core with one supply pin per block, and the whole IP with the controller | |
+| ctrl | rtl/ctrl.sv | frame counter, frame timing, path select, two codes with warm start, clock-gated code registers | |
 
 The IP's ports are listed below.
 
@@ -58,8 +58,9 @@ The IP's ports are listed below.
 ## 3. Running it
 
 The project needs `signoff`, the sign-off command installed on this machine,
-besides ngspice, Yosys, OpenROAD, Icarus Verilog and Python 3 with NumPy and
-pytest. Only a last line of SIGNOFF PASS from `signoff` is signed off.
+besides ngspice, Yosys, OpenROAD, Icarus Verilog, Magic, Netgen, KLayout and
+Python 3 with NumPy, pytest and the klayout module. Only a last line of
+SIGNOFF PASS from `signoff` is signed off.
 
 On a fresh machine, this runs the converter at typical for the three storage
 voltages and prints its figures:
@@ -68,22 +69,77 @@ voltages and prints its figures:
 make converter
 ```
 
-This runs the tests, as CI does (build, pytest, then `signoff run` on every
-configuration in signoff/):
+This runs the tests, as CI does (build, layout, extraction, pytest, then
+`signoff run` on every configuration in signoff/):
 
 ```
 make check
 ```
 
-`.ci/run` installs what the project imports and calls `make check`.
+`.ci/run` installs what the project imports and calls `make check`. The last
+clean-clone run of `.ci/run` took CI_TIME on 8 cores.
 
-## 4. Converter testbench
+Two targets run outside CI. `make crossings` runs each block's testbench at the
+five crossings of the specification's ranges that the locked corners leave out
+and writes doc/crossings.rst. Its last run, at commit 2e129cb, met every row of
+every block there, the drawn blocks extracted. `make pictures` renders the
+layouts into doc/.
+
+## 4. Layout
+
+layout/core.py is one klayout.db script that draws power_stage, drivers and
+cmp_zcs from rectangles and writes their GDS into build/gds. GDS is built in
+CI and never committed. The pictures below are rendered by doc/plot_layout.py.
+
+![power_stage](doc/layout_power_stage.png)
+
+MPO and MPS share their LX strips in one diffusion under one n-well on VOUT,
+in units of VOUT, LX, VSTO, LX, VSTO, LX, VSTO, LX, VOUT, so the two gates sit
+1:3. Eight such rows of 200 fingers are mirrored in pairs about a shared GPO
+bar, inside an n-tap ring on VOUT with a tap strip between pairs. MN is two
+mirrored rows of 200 fingers in a p-tap ring on VSS, with MD beside it. LX,
+VOUT, VSTO and VSS are met3 straps over met2 bars on every row, with met4
+planes over the arrays. The four MIM capacitors are drawn whole at their
+schematic sizes, their top plates on a 6 um via3 grid. The wiring adds about
+3.3 pF to LX, mostly to VSTO and VOUT, beside the 3.2 pF of XCLX.
+
+![drivers](doc/layout_drivers.png)
+
+The drivers are three slices, one for each chain, each an NMOS row over a PMOS
+row. The output stages sit at the right edge, where GN, GPO and GPS leave, each
+in its own p-tap and n-tap rings. The front ends of the PMOS chains sit beside
+the MN gate sense, which keeps NOFF and PON short, because their load sets the
+dead time.
+
+![cmp_zcs](doc/layout_cmp_zcs.png)
+
+The attenuator units form a 6 x 4 array of 5 um MIM units whose core is
+L N N L over N L L N, ringed by dummies with both plates on VSS. The input
+pair is drawn A A B B B B A A in 3 um fingers with a dummy finger at each end,
+and the latch and precharge devices are mirrored about the same axis. The kit
+cells of the sequencing and the SR latch are placed from the kit's GDS in one
+abutted row with tap cells. Every net of the block is labelled in its top
+cell, because the testbenches probe inner nets by name.
+
+Each drawn block has its own configuration of kind analog (signoff/BLOCK.toml)
+with the three locked corners and one row, and passes DRC in the kit's KLayout
+deck and Magic's full rules and LVS there. The sign-off configuration
+simulates the three from their capacitance-only extraction. Magic gives every
+finger its own device, 2,007 in the power stage, and an eight-packet run with
+those took over 16.8 CPU-minutes before it was stopped. flow/merge_fingers.py
+therefore merges parallel fingers into one device each, as in the schematic,
+keeping every wiring capacitor. signoff checks the merged netlists against the
+schematics and against a fresh extraction of the layouts, and the Makefile
+rebuilds them when a layout changes.
+
+## 5. Converter testbench
 
 benches/converter.py runs at each corner and storage voltage. It trims NCODE
 from one-shot runs at 27 C and 1.5 V, computes the steady-state model's
 equilibrium (model/steady.py), confirms each path's code with two-frame
 transistor runs, then runs the whole IP for eight packets from that state and
-measures the figures with benches/measure.py.
+measures the figures with benches/measure.py. The drawn blocks must reach it
+extracted from their layouts, or it stops with an error.
 
 The controller is co-simulated from its RTL through ngspice's d_cosim with
 Icarus Verilog, behind kit buffer cells, and its supply power comes from a
@@ -92,13 +148,18 @@ netlist is Yosys's synthesis onto sky130_fd_sc_hd written as kit cells by
 OpenROAD's write_cdl. In a transistor run the 181 cells cost about 50 s of
 subcircuit expansion and about 30 ms a time point, so eight packets with the
 gate netlist would take over 15 CPU-minutes against a budget of 5. With
-co-simulation the eight-packet run takes about 2.5 CPU-minutes (figure cpu_s).
+co-simulation and the drawn blocks extracted, the eight-packet run took 2.7
+CPU-minutes at typical and 3.6 at ff_hot (figure cpu_s), and the whole
+testbench for one corner and storage voltage 9 to 14.5 CPU-minutes
+(bench_cpu_s), in runs of `signoff sim` on this release. ngspice runs with its
+KLU solver, which gave the same figures as the default one and ran a sixth
+faster on the converter and a third faster on the gate netlist.
 
 Net power is corrected for the energy that the input capacitor gives up or
 takes during the run, at the run's own efficiency, so that a start away from
 the true equilibrium does not count as harvest.
 
-## 5. Design notes
+## 6. Design notes
 
 The one-shot's delays are RC ramps charged from the rail through res_high_po
 into binary-weighted MIM arrays and compared with half the rail, so each
@@ -110,8 +171,11 @@ packets.
 The storage switch's gate edge couples about 180 mV into LX at storage 1.0 V.
 The ZCS comparator therefore sees a rise until the reverse current at turn-off
 is large enough to cancel it, and the storage path settles with a few tenths
-of a milliampere of reverse current (izcs_pct up to 6.6%, within the 10%
-limit). At storage 0.8 V the storage switch cannot carry reverse current and
+of a milliampere of reverse current. Extraction adds coupling, so izcs is
+printed for each path (izcs_out_pct, izcs_sto_pct). The storage path's worst
+was 7.9% at ff_hot with storage at 1.4 V on the extracted blocks, within the
+specification's 10% and under the 8% at which the decision would be corrected
+at its cause. At storage 0.8 V the storage switch cannot carry reverse current and
 commutates by itself at zero current, which the code search in the testbench
 allows for.
 
@@ -119,10 +183,16 @@ The controller asserts ZRST at cycle 2 rise, half a cycle after it samples UP
 at cycle 1 fall, because a reset on the sampling edge races the clock-gated
 code registers. NCODE goes from its pins straight to the one-shot.
 
-## 6. Open items
+The ZCS comparator's StrongARM was resized for its extracted decision delay,
+which reached 4.03 ns at ss_cold on the storage path, where the attenuated
+gates sit near 0.62 V. A wider LVT pair at l = 0.35 um, a stronger tail,
+first inverters with standard-threshold PMOS and a UP output one gate after
+the set path bring it to 2.45 ns against the 3 ns budget.
+
+## 7. Open items
 
 signoff/pending lists every row that is not met and every part that is not
-built yet, with its reason. This release has no layout, so every figure above
-comes from schematics with estimated wire loads. The full model, the
-controller's own testbench and flow, the datasheet, the layout fault, the
-logic fault and the second circuit fault are still to come.
+built yet, with its reason. The full model, the controller's own testbench and
+flow, the start from reset, the datasheet, the logic fault and the second
+circuit fault are still to come. Antenna rules, wire resistance and LEF views
+of the drawn blocks are not checked.
