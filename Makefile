@@ -39,6 +39,9 @@ build/merged/%.spice: build/gds/%.gds circuits/%.spice signoff/%.toml flow/merge
 	signoff extract signoff/$*.toml $* > build/merged/$*.log
 	$(PYTHON) flow/merge_fingers.py build/extracted/$*.spice $@
 
+# the drivers' configuration loads the merged power stage
+build/merged/drivers.spice: build/merged/power_stage.spice
+
 # controller gate netlist, written as kit cells
 $(BUILD)/ctrl.v: $(RTL) flow/synth.tcl
 	mkdir -p $(BUILD)
