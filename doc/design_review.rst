@@ -238,3 +238,18 @@ the paths used and on the confirmed codes.
    * - vin_avg_mV
      - 297.1
      - 260 to 340
+
+Leakage of the extracted switches. power_stage's own configuration, which
+simulates Magic's netlist with a device for each finger, read leak_nW of
+2.74 nW at typical, 2.17 nW at ss_cold and 5.68 nW at ff_hot; the converter's
+configuration, on the merged netlist, read 0.083, 0.0072 and 2.38 nW. A one-off
+deck, not kept in the project, run with signoff's typical header at 1.5 V
+and 27 C on one PMOS of L = 0.25 um held off, split the
+currents: 400 devices of 5 um each gave 1.50 pA of drain-junction current
+apiece, 600 pA in all, and one device of 2,000 um with nf = 400 gave 1.60 pA.
+The channel currents agree (gm scales by exactly 400). The difference is
+ngspice's gmin of 1 pS, which it puts across every junction: 1.5 pA a device
+at 1.5 V, about 2.6 nW over the 2,007 devices of the stage. The merged
+netlist's figure is the physical one, and the per-finger figure is the
+higher of the two; both are far below the 30 nW and 800 nW rows.
+
