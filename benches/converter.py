@@ -134,7 +134,7 @@ def oneshot_deck(env, header, rail, sweep, codes, fixed):
         pcode = [f"sweep{bit}" for bit in range(7)]
 
     lines += [
-        f"XDUT fire {' '.join(ncode)} {' '.join(pcode)} bias_en noff non pon strobe damp vdd 0 oneshot",
+        f"XDUT fire {' '.join(ncode)} {' '.join(pcode)} bias_en 0 noff non pon strobe damp vdd 0 oneshot",
         "* MN gate sense stand-in",
         "XSEN non 0 0 vdd vdd non_b sky130_fd_sc_hd__inv_1",
         "XDLY non_b 0 0 vdd vdd noff sky130_fd_sc_hd__buf_1",
@@ -240,7 +240,7 @@ def converter_deck(env, header, state, ncode, codes, vout_start, stop, vvp):
         "* ---------------------------------------------------------------------------",
         "* IP",
         "* ---------------------------------------------------------------------------",
-        f"xcore lx vin vout vsto vss vdd_drv vdd_os vdd_cmp vdd_div vref {ncode_pins}",
+        f"xcore lx vin vout vsto vss vdd_drv vdd_os vdd_cmp vdd_div vref {ncode_pins} 0",
         "+ fire bias_en div_en cmp_clk zrst sel pcode0 pcode1 pcode2 pcode3 pcode4 pcode5 pcode6",
         "+ hi up osstegdrive_core",
         "* ---------------------------------------------------------------------------",

@@ -59,7 +59,7 @@ XIP6  P6B  0 0 VLOG VLOG PCODE6 sky130_fd_sc_hd__inv_1
 * Device under test and its neighbours
 * ---------------------------------------------------------------------------
 XDUT FIRE NCODE0 NCODE1 NCODE2 NCODE3 NCODE4 PCODE0 PCODE1 PCODE2 PCODE3
-+ PCODE4 PCODE5 PCODE6 BIAS_EN NOFF NON PON STROBE DAMP VDD 0 oneshot
++ PCODE4 PCODE5 PCODE6 BIAS_EN 0 NOFF NON PON STROBE DAMP VDD 0 oneshot
 
 * NOFF stands in for the MN gate sense, about 0.3 ns after NON falls
 XNSEN NON   0 0 VLOG VLOG NONI  sky130_fd_sc_hd__inv_1

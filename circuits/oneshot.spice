@@ -4,7 +4,7 @@
 * Junction rule for every MOSFET: ad = as = 0.29*W, pd = ps = 2*W + 0.58.
 
 .subckt oneshot FIRE NCODE0 NCODE1 NCODE2 NCODE3 NCODE4 PCODE0 PCODE1 PCODE2
-+ PCODE3 PCODE4 PCODE5 PCODE6 BIAS_EN NOFF NON PON STROBE DAMP VDD VSS
++ PCODE3 PCODE4 PCODE5 PCODE6 BIAS_EN START NOFF NON PON STROBE DAMP VDD VSS
 
 * ---------------------------------------------------------------------------
 * Threshold
@@ -27,7 +27,11 @@ XRN    NTOP  NRAMP   VSS       sky130_fd_pr__res_high_po w=0.35 l=2055 $ 2 MOhm,
 XNRST  NRAMP NONB    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * timing capacitors
-XCN    NRAMP VSS     sky130_fd_pr__cap_mim_m3_1 w=11.09 l=11.09 $ base of 460 ns
+* START takes the base capacitor out, so the start codes span about 40 to
+* 630 ns. The base switch sits at the lower plate, away from the ramp.
+XSTB   START VSS VSS VDD VDD STARTB           sky130_fd_sc_hd__inv_1
+XCN    NRAMP NBASE   sky130_fd_pr__cap_mim_m3_1 w=11.09 l=11.09 $ base of 460 ns
+XNBAS  NBASE STARTB  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.2% of the ramp's R*C
 XCN0   NRAMP NBIT0   sky130_fd_pr__cap_mim_m3_1 w=2.49 l=2.49 m=1 $ 19 ns unit
 XCN1   NRAMP NBIT1   sky130_fd_pr__cap_mim_m3_1 w=2.49 l=2.49 m=2 $ binary weight
 XCN2   NRAMP NBIT2   sky130_fd_pr__cap_mim_m3_1 w=2.49 l=2.49 m=4 $ binary weight

@@ -6,7 +6,7 @@
 * controller. Each block has its own supply pin for power accounting.
 
 .subckt osstegdrive_core LX VIN VOUT VSTO VSS VDD_DRV VDD_OS VDD_CMP VDD_DIV VREF
-+ NCODE0 NCODE1 NCODE2 NCODE3 NCODE4
++ NCODE0 NCODE1 NCODE2 NCODE3 NCODE4 START
 + FIRE BIAS_EN DIV_EN CMP_CLK ZRST SEL PCODE0 PCODE1 PCODE2 PCODE3 PCODE4 PCODE5 PCODE6
 + HI UP
 
@@ -17,7 +17,7 @@ xdrivers NON PON SEL DAMP GN GPO GPS GD NOFF VDD_DRV VSS drivers
 * on-time generator
 xoneshot FIRE NCODE0 NCODE1 NCODE2 NCODE3 NCODE4
 + PCODE0 PCODE1 PCODE2 PCODE3 PCODE4 PCODE5 PCODE6
-+ BIAS_EN NOFF NON PON STROBE DAMP VDD_OS VSS oneshot
++ BIAS_EN START NOFF NON PON STROBE DAMP VDD_OS VSS oneshot
 
 * comparators and divider
 xzcs LX VIN VOUT VSTO SEL ZRST STROBE UP VDD_CMP VSS cmp_zcs
@@ -56,7 +56,7 @@ CWDAMP   DAMP   VSS 5f
 + INIT_STO0 INIT_STO1 INIT_STO2 INIT_STO3 INIT_STO4 INIT_STO5 INIT_STO6
 
 xcore LX VIN VOUT VSTO VSS VDD VDD VDD VDD VREF
-+ NCODE0 NCODE1 NCODE2 NCODE3 NCODE4
++ NCODE0 NCODE1 NCODE2 NCODE3 NCODE4 VSS
 + FIRE BIAS_EN DIV_EN CMP_CLK ZRST SEL PCODE0 PCODE1 PCODE2 PCODE3 PCODE4 PCODE5 PCODE6
 + HI UP osstegdrive_core
 
