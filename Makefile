@@ -19,7 +19,7 @@ CROSSING_BENCHES := power_stage drivers cmp_out cmp_zcs cmp_zcs_range divider on
 
 export PDK_ROOT FLOW_HOME
 
-.PHONY: all layout pictures test converter signoff check stuck-hi crossings clean
+.PHONY: all layout pictures test converter signoff check stuck-hi crossings startup clean
 
 all: $(BUILD)/ctrl.cdl $(BUILD)/ctrl_cosim.vvp $(MERGED)
 
@@ -95,6 +95,18 @@ crossing-%:
 	        > build/crossings/$$corner.$*.log 2>&1; \
 	    cp build/signoff/crossings.sim.$*/spec/table.md build/crossings/$$corner.$*.md || true; \
 	done
+
+# one-off runs outside CI: the first ten packets after reset with the input
+# at 600 mV, at each storage voltage, recorded in doc/startup.rst
+startup: all
+	rm -rf build/startup
+	mkdir -p build/startup
+	for vsto in 0.8 1.0 1.4; do \
+	    signoff sim benches/startup.toml startup --corner $(CORNER) --at vsto=$$vsto \
+	        > build/startup/$(CORNER).$$vsto.log 2>&1 || true; \
+	    cp -r build/signoff/startup.sim.startup/spec/startup build/startup/$(CORNER).$$vsto || true; \
+	done
+	grep -h "^startup\|^row" build/startup/$(CORNER).*.log
 
 clean:
 	rm -rf build

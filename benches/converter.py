@@ -191,11 +191,11 @@ PROBES = ["v(vin)", "v(vout)", "v(vsto)", "v(lx)", "v(vdd)", "i(l1)",
           "v(vout_ext)", "i(lpin1)"]
 
 
-def converter_deck(env, header, state, ncode, codes, vout_start, stop, vvp):
+def converter_deck(env, header, state, ncode, codes, vout_start, stop, vvp, cold=False):
     """Analog core with the controller co-simulated behind kit buffers."""
     rail = PARTS.v_rail
-    ncode_pins = " ".join("vdd" if bit else "0" for bit in bits(ncode, 5))
     init_levels = [rail if bit else 0 for bit in bits(codes[0], 7) + bits(codes[1], 7)]
+    init_levels += [rail if cold else 0] + [rail if bit else 0 for bit in bits(ncode, 5)]
     buffers = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4"]
 
     lines = [
@@ -240,7 +240,7 @@ def converter_deck(env, header, state, ncode, codes, vout_start, stop, vvp):
         "* ---------------------------------------------------------------------------",
         "* IP",
         "* ---------------------------------------------------------------------------",
-        f"xcore lx vin vout vsto vss vdd_drv vdd_os vdd_cmp vdd_div vref {ncode_pins} 0",
+        "xcore lx vin vout vsto vss vdd_drv vdd_os vdd_cmp vdd_div vref nshot0 nshot1 nshot2 nshot3 nshot4 start",
         "+ fire bias_en div_en cmp_clk zrst sel pcode0 pcode1 pcode2 pcode3 pcode4 pcode5 pcode6",
         "+ hi up osstegdrive_core",
         "* ---------------------------------------------------------------------------",
@@ -264,16 +264,21 @@ def converter_deck(env, header, state, ncode, codes, vout_start, stop, vvp):
         # rising edges for every clock edge
         f".model to_logic adc_bridge(in_low={rail / 2} in_high={rail / 2})",
         f".model to_analog dac_bridge(out_low=0 out_high={rail} t_rise=0.2n t_fall=0.2n)",
-        "AIN [rst_n hi_b up_b " + " ".join(f"init{i}" for i in range(14)) + "]",
-        "+ [d_rst d_hi d_up " + " ".join(f"d_init{i}" for i in range(14)) + "] to_logic",
-        "ACTRL [d_rst d_hi d_up " + " ".join(f"d_init{i}" for i in range(14)) + "]",
-        "+ [d_fire d_bias d_div d_cmp d_zrst d_sel " + " ".join(f"d_p{i}" for i in range(7)) + "] ctrl_rtl",
-        "AOUT [d_fire d_bias d_div d_cmp d_zrst d_sel " + " ".join(f"d_p{i}" for i in range(7)) + "]",
-        "+ [a_fire a_bias a_div a_cmp a_zrst a_sel " + " ".join(f"a_p{i}" for i in range(7)) + "] to_analog",
+        "AIN [rst_n hi_b up_b " + " ".join(f"init{i}" for i in range(20)) + "]",
+        "+ [d_rst d_hi d_up " + " ".join(f"d_init{i}" for i in range(20)) + "] to_logic",
+        "ACTRL [d_rst d_hi d_up " + " ".join(f"d_init{i}" for i in range(20)) + "]",
+        "+ [d_fire d_bias d_div d_cmp d_zrst d_sel " + " ".join(f"d_p{i}" for i in range(7)),
+        "+ d_start " + " ".join(f"d_n{i}" for i in range(5)) + "] ctrl_rtl",
+        "AOUT [d_fire d_bias d_div d_cmp d_zrst d_sel " + " ".join(f"d_p{i}" for i in range(7)),
+        "+ d_start " + " ".join(f"d_n{i}" for i in range(5)) + "]",
+        "+ [a_fire a_bias a_div a_cmp a_zrst a_sel " + " ".join(f"a_p{i}" for i in range(7)),
+        "+ a_start " + " ".join(f"a_n{i}" for i in range(5)) + "] to_analog",
     ]
     for source, target in [("a_fire", "fire"), ("a_bias", "bias_en"), ("a_div", "div_en"),
-                           ("a_cmp", "cmp_clk"), ("a_zrst", "zrst"), ("a_sel", "sel")] + \
-                          [(f"a_p{i}", f"pcode{i}") for i in range(7)]:
+                           ("a_cmp", "cmp_clk"), ("a_zrst", "zrst"), ("a_sel", "sel"),
+                           ("a_start", "start")] + \
+                          [(f"a_p{i}", f"pcode{i}") for i in range(7)] + \
+                          [(f"a_n{i}", f"nshot{i}") for i in range(5)]:
         lines.append(f"XB_{target} {source} 0 0 vbench vbench {target} sky130_fd_sc_hd__buf_2")
 
     lines += [
@@ -302,9 +307,9 @@ def converter_deck(env, header, state, ncode, codes, vout_start, stop, vvp):
     return "\n".join(lines) + "\n"
 
 
-def run_converter(env, name, header, state, ncode, codes, vout_start, stop, vvp):
+def run_converter(env, name, header, state, ncode, codes, vout_start, stop, vvp, cold=False):
     folder = env["folder"] / name
-    deck = converter_deck(env, header, state, ncode, codes, vout_start, stop, vvp)
+    deck = converter_deck(env, header, state, ncode, codes, vout_start, stop, vvp, cold)
     _, cpu = spice.run(deck, folder, name)
     names = [probe for probe in PROBES]
     return measure.read_wrdata(folder / "wave.txt", names), cpu
@@ -376,12 +381,13 @@ def confirm_code(env, header, state, ncode, path, code, vvp, log):
 # ---------------------------------------------------------------------------
 # Logic power from the gate netlist
 # ---------------------------------------------------------------------------
-def logic_deck(env, header, codes, cdl):
+def logic_deck(env, header, codes, ncode, cdl):
     rail = PARTS.v_rail
     netlist = Path(cdl).read_text()
     kit = sorted({name.lower() for name in CELL_PATTERN.findall(netlist)} |
                  {"sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__buf_2"})
     init = " ".join("vdd" if bit else "0" for bit in bits(codes[0], 7) + bits(codes[1], 7))
+    trim = " ".join("vdd" if bit else "0" for bit in bits(ncode, 5))
     start = logic_window(0)
     lines = [
         "controller gate netlist, one frame",
@@ -399,11 +405,12 @@ def logic_deck(env, header, codes, cdl):
         "XBRST rst_s 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2",
         "XBHI hi_s 0 0 vbench vbench hi sky130_fd_sc_hd__buf_2",
         "XBUP bias 0 0 vbench vbench up sky130_fd_sc_hd__buf_2",
-        f"xctrl bias clk cmp div fire hi {init} p0 p1 p2 p3 p4 p5 p6 rst_n sel up zrst vdd 0 ctrl",
+        f"xctrl bias clk cmp 0 div fire hi {init} {trim} n0 n1 n2 n3 n4",
+        "+ p0 p1 p2 p3 p4 p5 p6 rst_n sel start up zrst vdd 0 ctrl",
         "* next-stage loads",
     ]
-    for index, node in enumerate(["bias", "cmp", "div", "fire", "sel", "zrst"] +
-                                 [f"p{i}" for i in range(7)]):
+    for index, node in enumerate(["bias", "cmp", "div", "fire", "sel", "start", "zrst"] +
+                                 [f"p{i}" for i in range(7)] + [f"n{i}" for i in range(5)]):
         lines.append(f"CL{index} {node} 0 10f")
     lines += [
         f".tran 10n {start + FRAME + 2e-6:.9g} 0 1u",
@@ -428,9 +435,9 @@ def logic_window(offset):
     return WINDOW_START + 19.25 * CLOCK_PERIOD + offset
 
 
-def logic_power(env, header, codes, cdl):
+def logic_power(env, header, codes, ncode, cdl):
     folder = env["folder"] / "logic"
-    spice.run(logic_deck(env, header, codes, cdl), folder, "logic")
+    spice.run(logic_deck(env, header, codes, ncode, cdl), folder, "logic")
     wave = measure.read_wrdata(folder / "supply.txt", ["i(vdd)", "v(fire)"])
 
     # A skipped clock edge would shift the frame, so FIRE must rise exactly once
@@ -450,11 +457,37 @@ def check_ctrl_ports(cdl):
     if not match:
         raise measure.MeasureError(f"{cdl}: no ctrl subcircuit")
     ports = match.group(1).replace("+", " ").split()
-    expected = (["BIAS_EN", "CLK", "CMP_CLK", "DIV_EN", "FIRE", "HI"] +
+    expected = (["BIAS_EN", "CLK", "CMP_CLK", "COLD", "DIV_EN", "FIRE", "HI"] +
                 [f"INIT_OUT[{i}]" for i in range(7)] + [f"INIT_STO[{i}]" for i in range(7)] +
-                [f"PCODE[{i}]" for i in range(7)] + ["RST_N", "SEL", "UP", "ZRST", "VDD", "VSS"])
+                [f"NCODE[{i}]" for i in range(5)] + [f"NSHOT[{i}]" for i in range(5)] +
+                [f"PCODE[{i}]" for i in range(7)] +
+                ["RST_N", "SEL", "START", "UP", "ZRST", "VDD", "VSS"])
     if ports != expected:
         raise measure.MeasureError(f"{cdl}: ctrl ports {ports} differ from {expected}")
+
+
+# ---------------------------------------------------------------------------
+# Trim
+# ---------------------------------------------------------------------------
+def trim(env, log=None):
+    """NCODE from one trim at 27 C and 1.5 V, and the NMOS on-time it gives
+    at the corner."""
+    log = [] if log is None else log
+    t_n_target = matched_ontime(TRIM_STORAGE, PARTS.p_load)
+    trim_header = spice.corner_header(env["header"], TRIM_TEMPERATURE)
+    weights = [0] + [1 << bit for bit in range(5)]
+    trim = superposed(oneshot_table(env, trim_header, TRIM_RAIL, "ncode", weights, 40,
+                                    "trim_bits"), 5)
+    guess = nearest_code(trim, t_n_target)
+    nearby = [code for code in (guess - 1, guess, guess + 1) if 0 <= code <= 31]
+    measured = oneshot_table(env, trim_header, TRIM_RAIL, "ncode", nearby, 40, "trim")
+    ncode = nearby[nearest_code(measured, t_n_target)]
+    note(log, f"trim: target {t_n_target * 1e9:.1f} ns, NCODE {ncode} gives "
+               f"{measured[nearby.index(ncode)] * 1e9:.1f} ns")
+
+    header = spice.corner_header(env["header"])
+    t_n = oneshot_table(env, header, PARTS.v_rail, "ncode", [ncode], 40, "ncode")[0]
+    return ncode, t_n
 
 
 # ---------------------------------------------------------------------------
@@ -472,25 +505,13 @@ def main():
     log = []
     started = time.process_time()
 
-    # one trim at 27 C and 1.5 V
-    t_n_target = matched_ontime(TRIM_STORAGE, PARTS.p_load)
-    trim_header = spice.corner_header(env["header"], TRIM_TEMPERATURE)
-    weights = [0] + [1 << bit for bit in range(5)]
-    trim = superposed(oneshot_table(env, trim_header, TRIM_RAIL, "ncode", weights, 40,
-                                    "trim_bits"), 5)
-    guess = nearest_code(trim, t_n_target)
-    nearby = [code for code in (guess - 1, guess, guess + 1) if 0 <= code <= 31]
-    measured = oneshot_table(env, trim_header, TRIM_RAIL, "ncode", nearby, 40, "trim")
-    ncode = nearby[nearest_code(measured, t_n_target)]
-    note(log, f"trim: target {t_n_target * 1e9:.1f} ns, NCODE {ncode} gives "
-               f"{measured[nearby.index(ncode)] * 1e9:.1f} ns")
+    ncode, t_n = trim(env, log)
 
-    # on-times at the corner's own temperature
+    # PMOS on-times at the corner's own temperature
     header = spice.corner_header(env["header"])
     weights = [0] + [1 << bit for bit in range(7)]
     pmos = superposed(oneshot_table(env, header, PARTS.v_rail, "pcode", weights, ncode,
                                     "pcode_bits"), 7)
-    t_n = oneshot_table(env, header, PARTS.v_rail, "ncode", [ncode], 40, "ncode")[0]
     note(log, f"corner: tN {t_n * 1e9:.1f} ns, tP {pmos[0] * 1e9:.1f} to {pmos[-1] * 1e9:.1f} ns")
 
     # model's steady state
@@ -510,7 +531,7 @@ def main():
                               state.v_out, stop, vvp)
 
     # logic supply from the gate netlist
-    p_logic = logic_power(env, header, (code_out, code_sto), cdl)
+    p_logic = logic_power(env, header, (code_out, code_sto), ncode, cdl)
 
     figures = measure.converter_figures(
         wave, packets_of(wave, PARTS.v_rail), WINDOW_START, WINDOW_START + PACKETS * FRAME,

@@ -50,25 +50,27 @@ CWDAMP   DAMP   VSS 5f
 * The controller is the gate netlist that flow/write_cdl.tcl writes. Its port
 * order is the one OpenROAD gives: ports sorted by name, supplies last.
 
-.subckt osstegdrive LX VIN VOUT VSTO VSS VDD VREF CLK RST_N
+.subckt osstegdrive LX VIN VOUT VSTO VSS VDD VREF CLK RST_N COLD
 + NCODE0 NCODE1 NCODE2 NCODE3 NCODE4
 + INIT_OUT0 INIT_OUT1 INIT_OUT2 INIT_OUT3 INIT_OUT4 INIT_OUT5 INIT_OUT6
 + INIT_STO0 INIT_STO1 INIT_STO2 INIT_STO3 INIT_STO4 INIT_STO5 INIT_STO6
 
 xcore LX VIN VOUT VSTO VSS VDD VDD VDD VDD VREF
-+ NCODE0 NCODE1 NCODE2 NCODE3 NCODE4 VSS
++ NSHOT0 NSHOT1 NSHOT2 NSHOT3 NSHOT4 START
 + FIRE BIAS_EN DIV_EN CMP_CLK ZRST SEL PCODE0 PCODE1 PCODE2 PCODE3 PCODE4 PCODE5 PCODE6
 + HI UP osstegdrive_core
 
-xctrl BIAS_EN CLK CMP_CLK DIV_EN FIRE HI
+xctrl BIAS_EN CLK CMP_CLK COLD DIV_EN FIRE HI
 + INIT_OUT0 INIT_OUT1 INIT_OUT2 INIT_OUT3 INIT_OUT4 INIT_OUT5 INIT_OUT6
 + INIT_STO0 INIT_STO1 INIT_STO2 INIT_STO3 INIT_STO4 INIT_STO5 INIT_STO6
++ NCODE0 NCODE1 NCODE2 NCODE3 NCODE4 NSHOT0 NSHOT1 NSHOT2 NSHOT3 NSHOT4
 + PCODE0 PCODE1 PCODE2 PCODE3 PCODE4 PCODE5 PCODE6
-+ RST_N SEL UP ZRST VDD VSS ctrl
++ RST_N SEL START UP ZRST VDD VSS ctrl
 
 * estimated wire loads
 CWFIRE  FIRE    VSS 5f
 CWSEL   SEL     VSS 10f
+CWSTART START   VSS 5f
 CWHI    HI      VSS 5f
 CWUP    UP      VSS 5f
 

@@ -153,10 +153,12 @@ written.
        first packets peak near 19 mA, MPO opens on about 12 mA, and LX passes
        1.95 V before STROBE. Every transistor run starts in steady state.
      - major
-     - A start sequence with a shorter tN until VIN nears 300 mV, and a
-       transistor run from reset at 600 mV that checks LX, the current at PMOS
-       turn-off and VOUT. Not built yet.
-     - pending row startup_from_reset
+     - The start mode of the controller (osstegdrive start from reset,
+       sections 2 and 3) grows both on-times from short ones, steered by the
+       ZCS decisions, and hands over at the trimmed NMOS on-time. Reviewed as
+       section 4 below.
+     - model start figures at every corner in CI, and the transistor run
+       from reset (make startup), section 5
 
 3. Review of the first landing
 ==============================
@@ -204,7 +206,67 @@ ones that needed work.
        is mended.
      - README section 2
 
-4. One-off runs
+4. Review of the start from reset
+=================================
+
+The start sequence (osstegdrive start from reset, as first written) was read
+with the specification, the architecture, the controller and the one-shot by
+a reviewer who took no part in it. The reviewer ran the one-shot at three
+corners, a frame-by-frame estimate of the start and the controller in
+Icarus, and found the four cases below. The start from reset document
+describes the sequence as fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The sequence took the base capacitor as 24 units and the START floor as
+       40 ns. The one-shot gives 19 units and 96 ns at typical (18 to 20
+       units over corners). At ss the trimmed NCODE is 5, so the start ended
+       with START still high and a tN 164 ns longer than the trimmed one,
+       which left 4.8 mA of reverse current after the hand-over.
+     - major
+     - START is high only while the start length is below 19, and the NCODE
+       bus carries the length less 19 above it. The start ends in exactly
+       the trimmed configuration for every NCODE.
+     - logic bench (start mode of the reference model), model start figures
+   * - T2
+     - Storage at 0.8 V and the rail above 1.5 V at release: the first storage
+       packets, at the shortest tN and PMOS code 0, left 1.75 mA of forward
+       current at typical (2.27 mA at ss), and each code step removed only
+       0.09 mA, so LX reached 1.8 to 2.1 V before STROBE for several packets.
+     - major
+     - The storage path starts at half its INIT_STO code, which leaves reverse
+       current from 0.8 to 1.4 V. The transistor run from reset starts the
+       rail at 1.52 V as well as 1.30 V, so its first packets go to storage.
+     - make startup (rows startup_lx, startup_forward), model start figures
+   * - T3
+     - A 15 ms reset from steady state leaves the rail near 1.29 V, because
+       the load drains it while VIN recharges. The first rail packets of the
+       first sequence carried 75 pJ against 420 pJ drawn a frame, so the rail
+       took 20 to 40 frames to return above 1.44 V.
+     - major
+     - The rail path starts at start length 8 and PMOS code 24, a pair matched
+       to 600 mV into 1.3 V at every corner. A rail of at least 1.2 V at
+       release is stated as a condition of the start.
+     - make startup (row startup_rail_recovers), model start figures
+   * - T4
+     - A reset asserted during a packet cleared FIRE and BIAS_EN at once, so
+       the one-shot dropped the packet with up to 11 mA in the inductor and LX
+       sat near 2.1 V for about 140 ns.
+     - minor
+     - The registers behind FIRE, BIAS_EN, DIV_EN, CMP_CLK and ZRST clear at a
+       clock edge, so a packet under way is finished. Their outputs are unknown
+       for up to two clock edges at power-up while RST_N is held low.
+     - logic bench (reset mid-frame)
+
+5. One-off runs
 ===============
 
 R1 asks for one run, outside CI, with the output comparator's latch held high.

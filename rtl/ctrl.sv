@@ -6,6 +6,8 @@ module ctrl (
     input  logic       RST_N,
     input  logic       HI,
     input  logic       UP,
+    input  logic       COLD,
+    input  logic [4:0] NCODE,
     input  logic [6:0] INIT_OUT,
     input  logic [6:0] INIT_STO,
     output logic       FIRE,
@@ -14,11 +16,14 @@ module ctrl (
     output logic       CMP_CLK,
     output logic       ZRST,
     output logic       SEL,
-    output logic [6:0] PCODE
+    output logic [6:0] PCODE,
+    output logic       START,
+    output logic [4:0] NSHOT
 );
 
     localparam logic [4:0] RESET_COUNT = 5'd30;
     localparam logic [6:0] CODE_MAX    = 7'd127;
+    localparam logic [5:0] BASE_UNITS  = 6'd19;
 
     // reset synchroniser
     logic reset_meta, reset_n;
@@ -37,9 +42,12 @@ module ctrl (
     // rising-edge windows
     // Each output is the AND of a rising-edge flop and a falling-edge flop, so
     // only one input of the gate moves at any clock edge and no output glitches.
+    // The windows clear at a clock edge, not at once, so a reset that arrives
+    // during a packet lets FIRE and BIAS_EN run on until the one-shot has
+    // emptied the inductor.
     logic rise_divider, rise_compare, rise_fire, rise_reset;
 
-    always_ff @(posedge CLK or negedge reset_n)
+    always_ff @(posedge CLK)
         if (!reset_n) begin
             rise_divider <= 1'b0;
             rise_compare <= 1'b0;
@@ -58,7 +66,7 @@ module ctrl (
 
     assign clk_n = ~CLK;
 
-    always_ff @(posedge clk_n or negedge reset_n)
+    always_ff @(posedge clk_n)
         if (!reset_n) begin
             fall_window   <= 1'b0;
             fall_fire     <= 1'b0;
@@ -102,18 +110,77 @@ module ctrl (
         else    return (code == 7'd0)     ? code : code - 7'd1;
     endfunction
 
+    // Start from reset. Each path begins with both on-times short and lets
+    // them grow together: a packet with current left at turn-off lengthens
+    // the PMOS code by two, a reversed one lengthens the NMOS start length by
+    // one unit. The packet so never ends far from zero current while the
+    // input falls from the open-circuit voltage. The path leaves start when
+    // its start length reaches the trimmed NMOS on-time.
+    // The rail path's first pair matches 600 mV into a 1.3 V rail, where a
+    // long reset leaves it, at every corner, because both on-times scale
+    // together. The storage voltage is not known here, so the storage path
+    // starts at half its INIT code and the shortest start length, which
+    // leaves reverse rather than forward current.
+    localparam logic [5:0] OUT_FIRST_LENGTH = 6'd8;
+    localparam logic [6:0] OUT_FIRST_CODE   = 7'd24;
+
+    logic       start_out, start_sto;
+    logic [5:0] length_out, length_sto;
+    logic [5:0] length_end;
+
+    assign length_end = BASE_UNITS + {1'b0, NCODE};
+
     always_ff @(posedge frame_clk or negedge reset_n)
         if (!reset_n) begin
-            code_out <= 7'd0;
-            code_sto <= 7'd0;
+            code_out   <= 7'd0;
+            code_sto   <= 7'd0;
+            start_out  <= 1'b0;
+            start_sto  <= 1'b0;
+            length_out <= 6'd0;
+            length_sto <= 6'd0;
         end else if (warm_start) begin
-            code_out <= INIT_OUT;
-            code_sto <= INIT_STO;
+            code_out   <= COLD ? OUT_FIRST_CODE : INIT_OUT;
+            code_sto   <= COLD ? {1'b0, INIT_STO[6:1]} : INIT_STO;
+            start_out  <= COLD;
+            start_sto  <= COLD;
+            length_out <= COLD ? OUT_FIRST_LENGTH : 6'd0;
+            length_sto <= 6'd0;
         end else if (count == 5'd1) begin
-            if (SEL) code_sto <= step(code_sto, UP);
-            else     code_out <= step(code_out, UP);
+            if (SEL) begin
+                if (!start_sto)                 code_sto   <= step(code_sto, UP);
+                else if (UP && code_sto != CODE_MAX)
+                                                code_sto   <= step(step(code_sto, 1'b1), 1'b1);
+                else if (UP && length_sto != 6'd0)
+                                                length_sto <= length_sto - 6'd1;
+                else if (!UP && length_sto >= length_end)
+                                                start_sto  <= 1'b0;
+                else if (!UP)                   length_sto <= length_sto + 6'd1;
+            end else begin
+                if (!start_out)                 code_out   <= step(code_out, UP);
+                else if (UP && code_out != CODE_MAX)
+                                                code_out   <= step(step(code_out, 1'b1), 1'b1);
+                else if (UP && length_out != 6'd0)
+                                                length_out <= length_out - 6'd1;
+                else if (!UP && length_out >= length_end)
+                                                start_out  <= 1'b0;
+                else if (!UP)                   length_out <= length_out + 6'd1;
+            end
         end
 
-    assign PCODE = SEL ? code_sto : code_out;
+    // codes to the one-shot
+    // Below BASE_UNITS the start length drives the binary capacitors alone,
+    // with START taking the base out. From there up the base is back in and
+    // stands for BASE_UNITS of them, so the start ends on exactly the trimmed
+    // configuration.
+    logic       starting, base_out;
+    logic [5:0] length;
+
+    assign starting = SEL ? start_sto : start_out;
+    assign length   = SEL ? length_sto : length_out;
+    assign base_out = length < BASE_UNITS;
+    assign START    = starting && base_out;
+    assign NSHOT    = !starting ? NCODE :
+                      base_out  ? length[4:0] : 5'(length - BASE_UNITS);
+    assign PCODE    = SEL ? code_sto : code_out;
 
 endmodule

@@ -1,0 +1,105 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# startup.py  First packets after reset, input at 600 mV
+# ---------------------------------------------------------------------------
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import converter                                    # noqa: E402
+import measure                                      # noqa: E402
+import spice                                        # noqa: E402
+
+PARTS  = converter.PARTS
+FRAMES = 10
+
+# Rail at reset release: above regulation, so the first packets go to
+# storage, and where a reset of 15 ms from steady state leaves it, because
+# the load drains the rail while the input recharges to 600 mV.
+RAIL_STARTS = {"high": 1.52, "low": 1.30}
+
+
+class Start:
+    """Input and rail where reset is released."""
+    v_in = PARTS.voc
+
+
+def main():
+    env = converter.environment()
+    vvp = ROOT / "build/ctrl/ctrl_cosim.vvp"
+    if not vvp.exists():
+        sys.exit(f"startup: {vvp} is missing; run make first")
+    started = time.process_time()
+
+    ncode, t_n = converter.trim(env)
+    header = spice.corner_header(env["header"])
+    print(f"* trim NCODE {ncode}, tN {t_n * 1e9:.1f} ns at the corner")
+
+    records = {}
+    cpu_worst = 0.0
+    for case, rail in RAIL_STARTS.items():
+        records[case], cpu = first_packets(env, header, ncode, vvp, case, rail)
+        cpu_worst = max(cpu_worst, cpu)
+
+    packets = [packet for record in records.values() for packet in record["packets"]]
+    figures = {
+        "peak_mA": max(p.peak for p in packets) * 1e3,
+        "forward_mA": max(max(p.turn_off for p in packets), 0.0) * 1e3,
+        "reverse_mA": max(max(-p.turn_off for p in packets), 0.0) * 1e3,
+        "lx_max_V": max(max(record["lx"]) for record in records.values()),
+        "vout_max_V": max(record["vout_max"] for record in records.values()),
+        "vout_rise_low_mV": (records["low"]["vout_last"] - RAIL_STARTS["low"]) * 1e3,
+        "packets_sto_high": sum(p.path == "sto" for p in records["high"]["packets"]),
+        "cpu_s": cpu_worst,
+        "bench_cpu_s": time.process_time() - started + spice.children_cpu(),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def first_packets(env, header, ncode, vvp, case, rail):
+    """Ten frames from reset release with COLD high; the packets, LX up to
+    each STROBE and the rail."""
+    stop = converter.FIRST_FIRE + (FRAMES - 1) * converter.FRAME + 6e-6
+    wave, cpu = converter.run_converter(env, f"startup_{case}", header, Start, ncode, (0, 0),
+                                        rail, stop, vvp, cold=True)
+    packets = converter.packets_of(wave, PARTS.v_rail)
+    if len(packets) != FRAMES:
+        raise measure.MeasureError(f"{case}: {len(packets)} packets, expected {FRAMES}")
+
+    time_axis = wave["time"]
+    strobes = measure.crossings(time_axis, wave["v(xcore.strobe)"], PARTS.v_rail / 2, "rise")
+    lx_highest = []
+    for packet in packets:
+        strobe = strobes[(strobes > packet.fire) & (strobes < packet.fire + measure.PACKET_SPAN)]
+        if len(strobe) == 0:
+            raise measure.MeasureError(f"{case}: packet at {packet.fire}: no STROBE")
+        lx_highest.append(measure.extreme(time_axis, wave["v(lx)"], packet.fire, strobe[0], "max"))
+
+    print(f"* rail {rail:.3f} V at release")
+    print("* packet  path  peak_mA  turn_off_mA  up  lx_V   vin_V  vout_V")
+    for index, (packet, lx) in enumerate(zip(packets, lx_highest)):
+        v_in = measure.value_at(time_axis, wave["v(vin)"], packet.fire)
+        v_out = measure.value_at(time_axis, wave["v(vout)"], packet.fire)
+        print(f"* {index:6d}  {packet.path:4s}  {packet.peak * 1e3:7.2f}  "
+              f"{packet.turn_off * 1e3:11.2f}  {int(packet.up):2d}  {lx:5.3f}  "
+              f"{v_in:5.3f}  {v_out:6.4f}")
+
+    window = (time_axis >= converter.RESET_RELEASE) & (time_axis <= stop)
+    record = {
+        "packets": packets,
+        "lx": lx_highest,
+        "vout_max": float(wave["v(vout_ext)"][window].max()),
+        "vout_last": measure.value_at(time_axis, wave["v(vout_ext)"], stop),
+    }
+    return record, cpu
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, spice.SimulationError) as error:
+        sys.exit(f"startup: {error}")
