@@ -101,12 +101,14 @@ crossing-%:
 startup: all
 	rm -rf build/startup
 	mkdir -p build/startup
+	status=0; \
 	for vsto in 0.8 1.0 1.4; do \
 	    signoff sim benches/startup.toml startup --corner $(CORNER) --at vsto=$$vsto \
-	        > build/startup/$(CORNER).$$vsto.log 2>&1 || true; \
-	    cp -r build/signoff/startup.sim.startup/spec/startup build/startup/$(CORNER).$$vsto || true; \
-	done
-	grep -h "^startup\|^row" build/startup/$(CORNER).*.log
+	        > build/startup/$(CORNER).$$vsto.log 2>&1 || status=1; \
+	    cp -r build/signoff/startup.sim.startup/spec/startup build/startup/$(CORNER).$$vsto || status=1; \
+	done; \
+	grep -h "^startup\|^row" build/startup/$(CORNER).*.log; \
+	exit $$status
 
 clean:
 	rm -rf build
