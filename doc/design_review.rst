@@ -261,10 +261,13 @@ describes the sequence as fixed.
        the one-shot dropped the packet with up to 11 mA in the inductor and LX
        sat near 2.1 V for about 140 ns.
      - minor
-     - The registers behind FIRE, BIAS_EN, DIV_EN, CMP_CLK and ZRST clear at a
-       clock edge, so a packet under way is finished. Their outputs are unknown
-       for up to two clock edges at power-up while RST_N is held low.
-     - logic bench (reset mid-frame)
+     - None in this design. Clearing those registers at a clock edge instead
+       finishes the packet, but leaves FIRE unknown for up to two clock edges
+       at power-up with RST_N low, which fired a packet at time zero in the
+       transistor run from reset. The datasheet states the case as a limit of
+       operation (RST_N asserted within 1.5 us after FIRE rises). A one-shot
+       that finishes a started packet on its own done flags would remove it.
+     - not covered by a run
 
 5. One-off runs
 ===============

@@ -95,9 +95,7 @@ not UP, start length at end       path leaves the start mode
 
 Path select, the frame and the comparators are unchanged. START and the
 NCODE bus follow SEL exactly as PCODE does, so they change only between
-packets. The window registers that make FIRE and BIAS_EN clear at a clock
-edge rather than at once, so a reset asserted during a packet lets the
-one-shot finish it.
+packets.
 
 Each step bounds the current that the next packet can leave at turn-off. A
 start length step adds VIN x 19 ns / L of forward current (0.5 mA at 600 mV),

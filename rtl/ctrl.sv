@@ -42,12 +42,9 @@ module ctrl (
     // rising-edge windows
     // Each output is the AND of a rising-edge flop and a falling-edge flop, so
     // only one input of the gate moves at any clock edge and no output glitches.
-    // The windows clear at a clock edge, not at once, so a reset that arrives
-    // during a packet lets FIRE and BIAS_EN run on until the one-shot has
-    // emptied the inductor.
     logic rise_divider, rise_compare, rise_fire, rise_reset;
 
-    always_ff @(posedge CLK)
+    always_ff @(posedge CLK or negedge reset_n)
         if (!reset_n) begin
             rise_divider <= 1'b0;
             rise_compare <= 1'b0;
@@ -66,7 +63,7 @@ module ctrl (
 
     assign clk_n = ~CLK;
 
-    always_ff @(posedge clk_n)
+    always_ff @(posedge clk_n or negedge reset_n)
         if (!reset_n) begin
             fall_window   <= 1'b0;
             fall_fire     <= 1'b0;
