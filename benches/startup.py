@@ -36,12 +36,14 @@ def main():
 
     ncode, t_n = converter.trim(env)
     header = spice.corner_header(env["header"])
-    print(f"* trim NCODE {ncode}, tN {t_n * 1e9:.1f} ns at the corner")
+    init = settled_codes(env, header, ncode, t_n)
+    print(f"* trim NCODE {ncode}, tN {t_n * 1e9:.1f} ns at the corner, "
+          f"INIT codes {init[0]}/{init[1]}")
 
     records = {}
     cpu_worst = 0.0
     for case, rail in RAIL_STARTS.items():
-        records[case], cpu = first_packets(env, header, ncode, vvp, case, rail)
+        records[case], cpu = first_packets(env, header, ncode, init, vvp, case, rail)
         cpu_worst = max(cpu_worst, cpu)
 
     packets = [packet for record in records.values() for packet in record["packets"]]
@@ -60,11 +62,23 @@ def main():
         print(f"{name} = {value:.6g}")
 
 
-def first_packets(env, header, ncode, vvp, case, rail):
+def settled_codes(env, header, ncode, t_n):
+    """INIT codes as a chip team would set them: the model's settled codes
+    at this corner and storage voltage."""
+    weights = [0] + [1 << bit for bit in range(7)]
+    pmos = converter.superposed(converter.oneshot_table(
+        env, header, PARTS.v_rail, "pcode", weights, ncode, "pcode_bits"), 7)
+    drop = converter.DROP_SCALE / (env["vsto"] - converter.DROP_KNEE)
+    state = converter.steady_state(env["vsto"], t_n, PARTS.p_load + converter.P_CTRL_ESTIMATE,
+                                   pmos, drop, PARTS)
+    return state.code_out, state.code_sto
+
+
+def first_packets(env, header, ncode, init, vvp, case, rail):
     """Ten frames from reset release with COLD high; the packets, LX up to
     each STROBE and the rail."""
     stop = converter.FIRST_FIRE + (FRAMES - 1) * converter.FRAME + 6e-6
-    wave, cpu = converter.run_converter(env, f"startup_{case}", header, Start, ncode, (0, 0),
+    wave, cpu = converter.run_converter(env, f"startup_{case}", header, Start, ncode, init,
                                         rail, stop, vvp, cold=True)
     packets = converter.packets_of(wave, PARTS.v_rail)
     if len(packets) != FRAMES:

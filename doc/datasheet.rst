@@ -1,0 +1,233 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst  Datasheet of the osstegdrive converter IP
+.. ---------------------------------------------------------------------------
+
+=======================
+osstegdrive datasheet
+=======================
+
+1. Description
+==============
+
+osstegdrive holds the power switches, gate drivers and conversion control of
+a microwatt dual-path boost converter on SKY130. It matches a 600 mV, 20 kOhm
+body-worn thermoelectric generator, regulates a 1.5 V rail for a duty-cycled
+radio and sends the surplus to a storage capacitor of 0.8 to 1.4 V. Once per
+frame of 32 cycles of a 100 kHz clock the NMOS switch MN stores one packet in
+an external 22 uH inductor, and the rail switch MPO or the storage switch MPS
+empties it into the node that the output comparator chose. Each PMOS on-time
+is kept at zero-current switching by its own 7-bit code. Just after the PMOS
+opens, the ZCS comparator sees whether LX rose (current was still flowing) or
+fell, and the controller steps that path's code up or down by one.
+
+The IP contains the blocks in the table below. Every control block is
+supplied from the rail.
+
+=============  ============================================================
+Block          Contents
+=============  ============================================================
+power_stage    MN 2000/0.15 um, MPO 2000/0.25 um, MPS 6000/0.2 um with
+               their wells on the rail, damping switch MD of 1.4 kOhm
+drivers        tapered inverter chains, break-before-make sensed at the
+               gates
+cmp_zcs        3:4 MIM attenuators, node multiplexer, StrongARM with an
+               LVT pair, reset between packets
+cmp_out        StrongARM with an LVT pair comparing the divided rail with
+               VREF
+oneshot        RC ramps into binary-weighted MIM arrays for the NMOS and
+               PMOS on-times, STROBE and DAMP, bias gated between packets
+divider        gated 4 MOhm res_high_po ladder, ratio 1/2
+ctrl           frame timing, path select, one code per path, start from
+               reset (synthesised from SystemVerilog)
+=============  ============================================================
+
+2. Ports
+========
+
+The IP's pins are listed below. The analog core is available on its own
+(osstegdrive_core) with one supply pin per block, for power accounting.
+
+================  =========  ================================================
+Pin               Type       Function
+================  =========  ================================================
+VIN               power      generator node, 220 nF to VSS outside
+LX                power      switch node, inductor to VIN outside
+VOUT              power      regulated rail, 47 nF outside
+VSTO              power      storage, 0.8 to 1.4 V
+VSS               ground     ground
+VDD               supply     control supply, tied to VOUT at the chip level
+VREF              input      0.75 V reference for the rail comparator
+CLK               input      100 kHz clock, running during reset
+RST_N             input      asynchronous reset, active low
+COLD              input      high: start from reset with the start mode
+                             (section 3.4); low: load the INIT codes
+NCODE[4:0]        input      NMOS on-time trim, 460 ns + 19 ns x NCODE
+                             nominal
+INIT_OUT[6:0]     input      rail PMOS code loaded at reset with COLD low,
+                             96 ns + 5 ns x code nominal
+INIT_STO[6:0]     input      storage PMOS code loaded at reset with COLD
+                             low; half of it starts the storage path with
+                             COLD high
+================  =========  ================================================
+
+3. Operation
+============
+
+3.1 Frame
+---------
+
+The controller divides CLK by 32. The divider is enabled and the rail
+comparator decides at the end of each frame, and SEL then takes its answer
+HI: a packet goes to storage when the divided rail is above VREF, otherwise
+to the rail. At cycle 1 the controller raises FIRE, and the one-shot turns MN
+on for tN, waits for the drivers to confirm MN is off, turns the chosen PMOS on
+for tP, fires STROBE into the ZCS comparator and then closes MD, which ties
+LX to VIN until the next packet. Half a cycle later the controller samples UP
+and steps that path's PMOS code.
+
+3.2 Zero-current switching
+--------------------------
+
+With MN on, the inductor current rises to Ipk = VIN x tN / L. With the PMOS
+on, it falls at (Vnode - VIN) / L and reaches zero after
+tP = tN x VIN / (Vnode - VIN). A PMOS that opens early leaves current that
+lifts LX above the node, and one that opens late lets the current reverse,
+so LX falls. The ZCS comparator compares 0.75 (LX - Vnode) with zero a few ns
+after the PMOS opens, and the code settles to a one-step dither around the
+matched tP. Each path keeps its own code, because Vnode differs.
+
+3.3 Input matching
+------------------
+
+A converter that fires once per frame in discontinuous conduction presents
+the input resistance
+
+.. math::
+
+   R_{in} = \frac{2L\,(1 - V_{IN}/V_{node})}{t_N^2\, f}
+
+where f is the frame rate (3.125 kHz). NCODE is trimmed once, at 27 C and
+1.5 V, so that R_in equals the generator's 20 kOhm at VIN = 300 mV for the
+nominal mix of packets (1 uW load, storage at 1.0 V). This gives tN = 713 ns.
+
+3.4 Start from reset
+--------------------
+
+With reset held and the generator connected, VIN charges to 600 mV. With COLD
+high each path starts with a short NMOS on-time (the one-shot's START input
+removes its base capacitor) and a short PMOS code, and lets both grow,
+steered by its own ZCS decisions, until the NMOS on-time reaches the trimmed
+one. VIN then falls from 600 mV as fast as the packets grow. The rail path
+starts with a pair matched to 600 mV into a 1.3 V rail, the storage path at
+half of INIT_STO. The start takes 50 to 130 frames. The osstegdrive start
+from reset document gives the sequence and its review.
+
+4. Choice of the 1.5 V rail
+===========================
+
+The rail supplies every control block and holds the PMOS wells, so it sets
+both the control power and the voltage limits of the switch node.
+
+* The PMOS wells must sit above every node they switch into. Storage reaches
+  1.4 V, so the rail must exceed it by enough to keep the drain junction of
+  MPS off.
+* LX rises to the node plus the overshoot of the dead time before STROBE, and
+  every device terminal pair must stay within 1.95 V. A 1.5 V rail leaves
+  0.45 V for the overshoot. A 1.8 V rail would leave 0.15 V.
+* Gate-drive energy goes as the square of the supply. Every packet switches
+  MN and one PMOS, 4,000 to 8,000 um of gate, so 1.5 V instead of 1.8 V saves
+  about 30% of the drivers' power, while MN with 1.5 V of gate drive still
+  meets the conduction budget.
+* The kit's 1.8 V devices and standard cells keep the frame timing and the
+  2 ns dead time at the slow corner down to 1.4 V.
+* Divided by 2, the rail lands at 0.75 V, inside the input range of the
+  StrongARM with its LVT pair.
+
+5. Loss equation behind the NMOS on-time
+========================================
+
+With the input held at VIN by the matching condition of section 3.3, the
+NMOS on-time and the frame rate are tied by tN = sqrt(2L(1 - VIN/Vnode) /
+(f Rs)), so tN and Ipk go as f^-1/2. The losses of one second then split
+into three kinds.
+
+.. math::
+
+   P_{loss}(f) = \underbrace{\tfrac{1}{3} f\, I_{pk}^2
+       \left[(R_N + R_L)\, t_N + (R_P + R_L)\, t_P\right]}_{\propto f^{-1/2}}
+     + \underbrace{f\,\left(E_{gate} + E_{LX} + E_{packet}\right)}_{\propto f}
+     + P_{static}
+
+The first term is conduction in MN, the PMOS and the inductor, with
+Ipk = VIN tN / L and tP = tN VIN / (Vnode - VIN). The second holds the energy
+that every packet costs whatever its size: gate charge of MN, MPO or MPS and
+MD, the charge of LX (about 12 pF) and the dead time, and the one-shot,
+comparators and divider, which run once a frame. The third is leakage and the
+frame counter, which runs from the 100 kHz clock.
+
+Writing the first two terms as A f^-1/2 + B f, the total is lowest at
+f* = (A / 2B)^2/3. The budgets of the architecture give about 370 nW of
+conduction (MPS drop included, storage at 1.0 V) and about 280 nW that scale
+with the frame rate at f = 3.125 kHz, which puts f* at about 0.76 f. The loss
+at f is then within 2% of the lowest, so the frame of 32 clock cycles and
+the tN of 713 ns that matching demands at that rate are kept. A faster frame
+would need a shorter tN, and the per-packet energy would take over.
+
+6. Electrical characteristics
+=============================
+
+The table below was made by doc/results.py from the CI run named in it. The
+source column says where each figure comes from: the extracted layout of
+power_stage, drivers and cmp_zcs with the other blocks as schematics, the
+schematic alone, the model, or the controller's RTL and its flow.
+
+.. characteristics: generated by doc/results.py, do not edit
+
+.. characteristics end
+
+7. Limits of operation
+======================
+
+The IP is specified over 0 to 70 C with the rail at 1.44 to 1.56 V in steady
+state and storage at 0.8 to 1.4 V. The conditions below bound it further.
+
+* Storage must stay below VOUT. Above it the drain junction and then the
+  channel of MPS conduct into the rail.
+* There is no cold start. The rail must be at least 1.2 V when reset is
+  released, which the start mode lifts back to regulation.
+* INIT_STO must be the settled code for the expected storage voltage. With
+  COLD high, half of it starts the storage path, and a code set for 1.4 V
+  with storage at 0.8 V leaves about 1.3 mA at the first turn-offs.
+* RST_N asserted within 1.5 us after FIRE rises cuts the packet under way,
+  and LX can sit near 2.1 V for about 140 ns.
+* A load above the harvested power sends every packet to the rail and lets
+  the rail sag.
+* A packet that ends early can lift LX by up to 1.4 kOhm times the residual
+  current before MD closes.
+
+8. Curves
+=========
+
+8.1 Efficiency
+--------------
+
+.. image:: efficiency.png
+
+8.2 One packet
+--------------
+
+.. image:: packet.png
+
+8.3 Start from reset
+--------------------
+
+.. image:: startup.png
+
+8.4 Layout
+----------
+
+The three drawn blocks, rendered from the GDS that layout/core.py writes.
+
+.. image:: layout_power_stage.png
+.. image:: layout_drivers.png
+.. image:: layout_cmp_zcs.png
