@@ -1,0 +1,126 @@
+# ---------------------------------------------------------------------------
+# test_flow_figures.py  Known-answer tests of the flow figures
+# ---------------------------------------------------------------------------
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "flow"))
+
+import figures                                # noqa: E402
+from figures import FlowError                 # noqa: E402
+
+DRC_ENTRY = """violation type: Short
+    srcs: net12 net40
+    bbox = ( 10.1, 20.2 ) - ( 10.3, 20.4 ) on Layer met1
+"""
+
+
+def timing_text(setup, hold, slew=0, capacitance=0, antenna=0):
+    return (f"setup_slack_ns = {setup}\n"
+            f"hold_slack_ns = {hold}\n"
+            f"slew_violations = {slew}\n"
+            f"capacitance_violations = {capacitance}\n"
+            f"antenna_violations = {antenna}\n")
+
+
+def make_run(work, drc=0, route_antenna=0, placement=0, slow=None, fast=None):
+    logs = work / "logs" / figures.STAGES
+    reports = work / "reports" / figures.STAGES
+    logs.mkdir(parents=True)
+    reports.mkdir(parents=True)
+    (reports / "5_route_drc.rpt").write_text(DRC_ENTRY * drc)
+    (logs / "5_2_route.json").write_text(json.dumps({
+        "detailedroute__route__drc_errors": drc,
+        "detailedroute__antenna__violating__nets": route_antenna}))
+    (logs / "5_3_fillcell.json").write_text(json.dumps({"design__violations": placement}))
+    (work / "timing_slow.txt").write_text(timing_text(2989.79, 0.52) if slow is None else slow)
+    (work / "timing_fast.txt").write_text(timing_text(2998.02, 0.31) if fast is None else fast)
+    return work
+
+
+# ---------------------------------------------------------------------------
+# Known answers
+# ---------------------------------------------------------------------------
+def test_clean_run_gives_worst_slack_of_each_kind(tmp_path):
+    result = figures.figures(make_run(tmp_path))
+    assert result["violations"] == 0
+    assert result["setup_slack_ns"] == pytest.approx(2989.79)
+    assert result["hold_slack_ns"] == pytest.approx(0.31)
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_worst_slack_is_taken_in_either_order(tmp_path, slow_first):
+    worse, better = timing_text(-0.25, 0.8), timing_text(10.0, -0.04)
+    slow, fast = (worse, better) if slow_first else (better, worse)
+    result = figures.figures(make_run(tmp_path, slow=slow, fast=fast))
+    assert result["setup_slack_ns"] == pytest.approx(-0.25)
+    assert result["hold_slack_ns"] == pytest.approx(-0.04)
+
+
+def test_violations_add_up(tmp_path):
+    run = make_run(tmp_path, drc=3, route_antenna=1, placement=2,
+                   slow=timing_text(1, 1, slew=4, antenna=2),
+                   fast=timing_text(1, 1, capacitance=5))
+    result = figures.figures(run)
+    assert result["route_drc"] == 3
+    assert result["antenna_nets"] == 2
+    assert result["violations"] == 3 + 2 + 2 + 4 + 5
+
+
+def test_drc_report_counts_when_metric_is_lower(tmp_path):
+    run = make_run(tmp_path, drc=2)
+    (run / "logs" / figures.STAGES / "5_2_route.json").write_text(json.dumps({
+        "detailedroute__route__drc_errors": 0,
+        "detailedroute__antenna__violating__nets": 0}))
+    assert figures.figures(run)["violations"] == 2
+
+
+# ---------------------------------------------------------------------------
+# Missing and garbled input
+# ---------------------------------------------------------------------------
+def test_missing_drc_report_fails(tmp_path):
+    run = make_run(tmp_path)
+    (run / "reports" / figures.STAGES / "5_route_drc.rpt").unlink()
+    with pytest.raises(FlowError):
+        figures.figures(run)
+
+
+def test_missing_corner_fails(tmp_path):
+    run = make_run(tmp_path)
+    (run / "timing_fast.txt").unlink()
+    with pytest.raises(FlowError):
+        figures.figures(run)
+
+
+def test_missing_metric_fails(tmp_path):
+    run = make_run(tmp_path)
+    (run / "logs" / figures.STAGES / "5_3_fillcell.json").write_text("{}")
+    with pytest.raises(FlowError):
+        figures.figures(run)
+
+
+@pytest.mark.parametrize("text", [
+    timing_text(1, 1).replace("hold_slack_ns = 1\n", ""),
+    timing_text(1, 1) + "Warning: no clock\n",
+    timing_text("abc", 1),
+    timing_text("nan", 1),
+    timing_text(1e30, 1),
+    timing_text(1, 1) + "hold_slack_ns = 2\n",
+    "",
+])
+def test_garbled_timing_fails(tmp_path, text):
+    run = make_run(tmp_path, slow=text)
+    with pytest.raises(FlowError):
+        figures.figures(run)
+
+
+def test_metric_that_is_not_a_number_fails(tmp_path):
+    run = make_run(tmp_path)
+    (run / "logs" / figures.STAGES / "5_2_route.json").write_text(json.dumps({
+        "detailedroute__route__drc_errors": "N/A",
+        "detailedroute__antenna__violating__nets": 0}))
+    with pytest.raises(FlowError):
+        figures.figures(run)
