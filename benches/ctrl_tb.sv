@@ -27,8 +27,9 @@ module ctrl_tb;
     // =======================================================================
     // Device under test
     // =======================================================================
-    // Every input of the controller is one field here, so a new pin is added
-    // to this struct, to drive_inputs and to the instance below.
+    // Every input of the controller is one field here. A new pin is added to
+    // this struct, to drive_inputs and to the instance, and the model reads
+    // it through the per-path rules.
     typedef struct packed {
         logic       rst_n;
         logic       hi;
@@ -80,7 +81,15 @@ module ctrl_tb;
     int saturated_high   [2];
     int saturated_low    [2];
 
-    // Per-path step rule, taken at cycle 1 fall for path SEL
+    // -----------------------------------------------------------------------
+    // Per-path rules
+    // -----------------------------------------------------------------------
+    // Code loaded by the warm start, at the first CLK fall out of reset
+    function automatic logic [6:0] start_code(input int path, input ctrl_inputs_t sampled);
+        return (path == PATH_STO) ? sampled.init_sto : sampled.init_out;
+    endfunction
+
+    // Step of path SEL at cycle 1 fall
     function automatic logic [6:0] step_code(input int path, input logic [6:0] code,
                                              input ctrl_inputs_t sampled);
         steps[path]++;
@@ -98,6 +107,9 @@ module ctrl_tb;
         return code - 7'd1;
     endfunction
 
+    // -----------------------------------------------------------------------
+    // Frame timing
+    // -----------------------------------------------------------------------
     function automatic void model_reset();
         model_in_reset     = 1'b1;
         model_sync_rises   = 0;
@@ -143,8 +155,8 @@ module ctrl_tb;
         if (model_in_reset) return;
 
         if (model_warm_pending) begin
-            model_code[PATH_OUT] = sampled.init_out;
-            model_code[PATH_STO] = sampled.init_sto;
+            model_code[PATH_OUT] = start_code(PATH_OUT, sampled);
+            model_code[PATH_STO] = start_code(PATH_STO, sampled);
             model_warm_pending   = 1'b0;
             warm_starts++;
         end
@@ -267,8 +279,8 @@ module ctrl_tb;
         inputs.hi = draw[0];
         inputs.up = (draw[10:8] < up_eighths());
 
-        // INIT codes are pins for the warm start only; they move now and
-        // then outside reset and must be ignored there.
+        // The INIT codes are read only by the warm start, so they are also
+        // moved now and then outside reset.
         if (draw[31:26] == 6'd0) begin
             inputs.init_out = draw[22:16];
             inputs.init_sto = draw[29:23];
@@ -294,7 +306,8 @@ module ctrl_tb;
     // Sequence
     // =======================================================================
     // One process makes the clock, drives the inputs, steps the model and
-    // checks, so nothing in the testbench races the clock edges.
+    // checks, so nothing in the testbench races the clock edges. Outputs are
+    // checked 1 ns after every edge and half-way through every phase.
     initial begin
         ctrl_inputs_t previous;
 
@@ -326,7 +339,7 @@ module ctrl_tb;
             drive_inputs();
             if (previous.rst_n && !inputs.rst_n) model_reset();
             #1;
-            if (previous.rst_n !== inputs.rst_n) check_outputs();
+            check_outputs();
 
             #(HALF_PERIOD / 2 - 1);
             clock = ~clock;

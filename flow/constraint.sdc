@@ -4,6 +4,8 @@
 current_design ctrl
 
 # clock
+# The frame windows, SEL and the codes are registered on the falling edge on
+# purpose, so their paths from the rising-edge counter get half a period.
 create_clock -name clk -period 10000 [get_ports CLK]
 set_clock_uncertainty 0.1 [get_clocks clk]
 
@@ -12,18 +14,18 @@ set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 
 # ports
-set data_inputs [get_ports {HI UP INIT_OUT[*] INIT_STO[*]}]
-set outputs     [all_outputs]
+set ctrl_inputs  [get_ports {RST_N HI UP INIT_OUT[*] INIT_STO[*]}]
+set ctrl_outputs [all_outputs]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
-set_load 0.01 $outputs
+set_load 0.01 $ctrl_outputs   ;# 10 fF
 
 # HI settles within the cmp_out decision after cycle 0 rise and UP within the
 # packet after cycle 1 rise. Both are sampled on the following falling edge.
-set_input_delay  -clock clk -max 2000 $data_inputs
-set_input_delay  -clock clk -min 0    $data_inputs
-set_output_delay -clock clk -max 2000 $outputs
-set_output_delay -clock clk -min 0    $outputs
+set_input_delay  -clock clk -max 2000 $ctrl_inputs
+set_input_delay  -clock clk -min 0    $ctrl_inputs
+set_output_delay -clock clk -max 2000 $ctrl_outputs
+set_output_delay -clock clk -min 0    $ctrl_outputs
 
 # RST_N is asynchronous and reaches only the two-flop reset synchroniser,
 # whose second stage takes up any metastability on release.

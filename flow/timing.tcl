@@ -11,7 +11,8 @@ read_sdc    $::env(SDC)
 set_propagated_clock [all_clocks]
 read_spef   $results/6_final.spef
 
-# paths, for the log
+# constraints and paths, for the log
+check_setup -verbose
 report_checks -path_delay max -format full_clock_expanded
 report_checks -path_delay min -format full_clock_expanded
 report_check_types -max_slew -max_capacitance -violators
