@@ -103,8 +103,9 @@ The table below was made by the clean-clone CI run of commit 352e468 (.ci/run, 2
 ## 3. Running it
 
 The project needs `signoff`, the sign-off command installed on this machine,
-besides ngspice, Yosys, OpenROAD, Icarus Verilog, Magic, Netgen, KLayout and
-Python 3 with NumPy, pytest and the klayout module. Only a last line of
+besides ngspice, Yosys, OpenROAD with its flow scripts (ORFS) at $FLOW_HOME,
+Icarus Verilog, Magic, Netgen, KLayout and Python 3 with NumPy, pytest and the
+klayout module. Only a last line of
 SIGNOFF PASS from `signoff` is signed off.
 
 On a fresh machine, this runs the converter at typical for the three storage
@@ -205,7 +206,57 @@ Net power is corrected for the energy that the input capacitor gives up or
 takes during the run, at the run's own efficiency, so that a start away from
 the true equilibrium does not count as harvest.
 
-## 6. Design notes
+## 6. Controller
+
+The controller is verified in Icarus Verilog and placed and routed by the
+kit's stock OpenROAD flow. Both are command benches of the sign-off
+configuration with no corners, `logic` and `flow`, and `make logic` and
+`make flow` run them by hand.
+
+benches/ctrl_tb.sv holds its own reference model of the frame timing and of
+the two codes, and compares every output with it 1 ns after every clock edge
+and half-way through every phase. It runs 1,024 frames with HI and UP drawn
+from a fixed seed, first unbiased, then with UP high seven times in eight until
+both codes have been held at 127, then low until both have been held at 0.
+Eight resets are asserted in the middle of frames, in both clock phases, each
+with new INIT codes, which the warm start must load. A code limit or a path
+that the run never reached counts as a failure. The model's warm start and
+step are written once for each path, in the per-path rules of the testbench.
+benches/ctrl_reset_tb.sv counts a failure for any unknown output from the
+moment RST_N is first asserted, through a power-up reset, a reset during FIRE,
+a 1 us pulse and a release on a clock rise, and for any release not followed
+by FIRE. benches/logic.sh runs both and prints their sum as failures. A
+compile error, a crash or a missing summary line stops it with an error.
+
+flow/run.sh runs the flow from synthesis to GDS into build/flow on two threads
+(flow/config.mk, flow/constraint.sdc). It then times the routed block with its
+extracted parasitics in one OpenROAD session for each corner (flow/timing.tcl)
+and adds up the violations (flow/figures.py). The SDC sets the 10 us clock, a
+5% derate early and late on cells and nets, 2 us of input and output delay,
+and a false path from RST_N, which reaches only the reset synchroniser. The
+frame windows, SEL and the codes are registered on the falling edge on
+purpose. The flow repairs both corners, which are listed below.
+
+| Corner | Liberty | Bounds |
+|---|---|---|
+| slow | sky130_fd_sc_hd__ss_n40C_1v40 | the rail's lowest 1.44 V and 0 C |
+| fast | sky130_fd_sc_hd__ff_100C_1v65 | the rail's highest 1.56 V and 70 C |
+
+The run of `signoff sim signoff/osstegdrive.toml flow` at commit 72ea32d gave the
+figures below. The 278 cells (30 registers, 21 clock buffers and 31 timing
+repair buffers) sit on a 71.7 um square die. The bench took 1.7 minutes and
+2.4 CPU-minutes, and the logic bench about 2 CPU-seconds.
+
+| Figure | Value | Corner |
+|---|---|---|
+| violations (routing DRC, antennas, placement, slew and capacitance) | 0 | both |
+| setup_slack_ns | 2989.79 | slow |
+| hold_slack_ns | 0.309 | fast |
+
+The converter testbench still takes the controller's gate netlist from
+flow/synth.tcl, not from this flow.
+
+## 7. Design notes
 
 The one-shot's delays are RC ramps charged from the rail through res_high_po
 into binary-weighted MIM arrays and compared with half the rail, so each
@@ -235,10 +286,9 @@ gates sit near 0.62 V. A wider LVT pair at l = 0.35 um, a stronger tail,
 first inverters with standard-threshold PMOS and a UP output one gate after
 the set path bring it to 2.45 ns against the 3 ns budget.
 
-## 7. Open items
+## 8. Open items
 
 signoff/pending lists every row that is not met and every part that is not
-built yet, with its reason. The full model, the controller's own testbench and
-flow, the start from reset, the datasheet, the logic fault and the second
-circuit fault are still to come. Antenna rules, wire resistance and LEF views
+built yet, with its reason. The full model, the start from reset, the
+datasheet and the second circuit fault are still to come. Antenna rules, wire resistance and LEF views
 of the drawn blocks are not checked.
