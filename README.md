@@ -242,9 +242,9 @@ purpose. The flow repairs both corners, which are listed below.
 | slow | sky130_fd_sc_hd__ss_n40C_1v40 | the rail's lowest 1.44 V and 0 C |
 | fast | sky130_fd_sc_hd__ff_100C_1v65 | the rail's highest 1.56 V and 70 C |
 
-The run of `signoff sim signoff/osstegdrive.toml flow` at commit 72ea32d gave the
-figures below. The 278 cells (30 registers, 21 clock buffers and 31 timing
-repair buffers) sit on a 71.7 um square die. The bench took 1.7 minutes and
+The run of `signoff sim signoff/osstegdrive.toml flow` at commit 72ea32d gave
+the figures below. The 278 cells, with 30 registers, 21 clock buffers, 31
+timing repair buffers and 52 tap cells, sit on a 71.7 um square die. The bench took 1.7 minutes and
 2.4 CPU-minutes, and the logic bench about 2 CPU-seconds.
 
 | Figure | Value | Corner |
