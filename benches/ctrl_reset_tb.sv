@@ -12,16 +12,20 @@ module ctrl_reset_tb;
 
     logic       clock = 1'b0;
     logic       rst_n;
-    logic       hi, up;
+    logic       hi, up, cold;
+    logic [4:0] ncode;
     logic [6:0] init_out, init_sto;
-    logic       fire, bias_en, div_en, cmp_clk, zrst, sel;
+    logic       fire, bias_en, div_en, cmp_clk, zrst, sel, start;
     logic [6:0] pcode;
+    logic [4:0] nshot;
 
     ctrl dut (
         .CLK      (clock),
         .RST_N    (rst_n),
         .HI       (hi),
         .UP       (up),
+        .COLD     (cold),
+        .NCODE    (ncode),
         .INIT_OUT (init_out),
         .INIT_STO (init_sto),
         .FIRE     (fire),
@@ -30,7 +34,9 @@ module ctrl_reset_tb;
         .CMP_CLK  (cmp_clk),
         .ZRST     (zrst),
         .SEL      (sel),
-        .PCODE    (pcode)
+        .PCODE    (pcode),
+        .START    (start),
+        .NSHOT    (nshot)
     );
 
     // The clock runs from time zero, through every reset.
@@ -50,11 +56,11 @@ module ctrl_reset_tb;
         samples++;
         // Icarus gives $isunknown of a concatenation wrongly, so any unknown
         // bit is found by the reduction XOR instead.
-        if ((^{fire, bias_en, div_en, cmp_clk, zrst, sel, pcode}) === 1'bx) begin
+        if ((^{fire, bias_en, div_en, cmp_clk, zrst, sel, pcode, start, nshot}) === 1'bx) begin
             failures++;
             if (failures <= REPORT_LIMIT)
-                $display("ctrl_reset_tb: unknown output %s at %0d ns: FIRE %b BIAS_EN %b DIV_EN %b CMP_CLK %b ZRST %b SEL %b PCODE %b",
-                         when, $time, fire, bias_en, div_en, cmp_clk, zrst, sel, pcode);
+                $display("ctrl_reset_tb: unknown output %s at %0d ns: FIRE %b BIAS_EN %b DIV_EN %b CMP_CLK %b ZRST %b SEL %b PCODE %b START %b NSHOT %b",
+                         when, $time, fire, bias_en, div_en, cmp_clk, zrst, sel, pcode, start, nshot);
         end
     endtask
 
@@ -66,7 +72,7 @@ module ctrl_reset_tb;
         end
     end
 
-    always @(fire, bias_en, div_en, cmp_clk, zrst, sel, pcode)
+    always @(fire, bias_en, div_en, cmp_clk, zrst, sel, pcode, start, nshot)
         if (checking) #0 check_known("on a change");
 
     // =======================================================================
@@ -105,6 +111,8 @@ module ctrl_reset_tb;
         rst_n    = 1'bx;
         hi       = 1'b0;
         up       = 1'b1;
+        cold     = 1'b1;
+        ncode    = 5'd13;
         init_out = 7'd33;
         init_sto = 7'd97;
 
@@ -125,6 +133,7 @@ module ctrl_reset_tb;
         #(HALF_PERIOD / 2 - 1);
         init_out = 7'd127;
         init_sto = 7'd0;
+        cold     = 1'b0;
         rst_n    = 1'b0;
         #(5 * HALF_PERIOD);
         rst_n = 1'b1;
@@ -143,6 +152,8 @@ module ctrl_reset_tb;
         #(HALF_PERIOD / 3);
         init_out = 7'd0;
         init_sto = 7'd127;
+        cold     = 1'b1;
+        ncode    = 5'd31;
         rst_n    = 1'b0;
         @(posedge clock);
         @(posedge clock);

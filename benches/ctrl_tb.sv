@@ -11,6 +11,9 @@ module ctrl_tb;
     localparam int HALF_PERIOD    = 5000;
     localparam int FRAME_CYCLES   = 32;
     localparam int CODE_MAX       = 127;
+    localparam int BASE_UNITS     = 19;
+    localparam int OUT_FIRST_LEN  = 8;
+    localparam int OUT_FIRST_CODE = 24;
     localparam int SEED           = 32'h5eed_c7a1;
     localparam int REPORT_LIMIT   = 20;
 
@@ -18,11 +21,15 @@ module ctrl_tb;
     localparam int PATH_STO       = 1;
 
     // phases of the run, in frames: unbiased with resets, UP mostly high,
-    // UP mostly low, unbiased with resets
+    // UP mostly low, unbiased with resets, then the same for the start mode
+    // after the cold reset at frame 1000
     localparam int PHASE_UP_START   = 160;
     localparam int PHASE_DOWN_START = 560;
     localparam int PHASE_LAST_START = 960;
-    localparam int FRAME_COUNT      = 1024;
+    localparam int COLD_UP_START    = 1024;
+    localparam int COLD_DOWN_START  = 1424;
+    localparam int COLD_LAST_START  = 1824;
+    localparam int FRAME_COUNT      = 2048;
 
     // =======================================================================
     // Device under test
@@ -34,20 +41,25 @@ module ctrl_tb;
         logic       rst_n;
         logic       hi;
         logic       up;
+        logic       cold;
+        logic [4:0] ncode;
         logic [6:0] init_out;
         logic [6:0] init_sto;
     } ctrl_inputs_t;
 
     ctrl_inputs_t inputs;
     logic         clock;
-    logic         fire, bias_en, div_en, cmp_clk, zrst, sel;
+    logic         fire, bias_en, div_en, cmp_clk, zrst, sel, start;
     logic [6:0]   pcode;
+    logic [4:0]   nshot;
 
     ctrl dut (
         .CLK      (clock),
         .RST_N    (inputs.rst_n),
         .HI       (inputs.hi),
         .UP       (inputs.up),
+        .COLD     (inputs.cold),
+        .NCODE    (inputs.ncode),
         .INIT_OUT (inputs.init_out),
         .INIT_STO (inputs.init_sto),
         .FIRE     (fire),
@@ -56,7 +68,9 @@ module ctrl_tb;
         .CMP_CLK  (cmp_clk),
         .ZRST     (zrst),
         .SEL      (sel),
-        .PCODE    (pcode)
+        .PCODE    (pcode),
+        .START    (start),
+        .NSHOT    (nshot)
     );
 
     // =======================================================================
@@ -70,6 +84,8 @@ module ctrl_tb;
     logic       model_warm_pending;
     int         model_cycle;
     logic [6:0] model_code [2];
+    logic       model_starting [2];
+    int         model_length [2];
 
     logic       expect_fire, expect_bias_en, expect_div_en, expect_cmp_clk;
     logic       expect_zrst, expect_sel;
@@ -80,13 +96,61 @@ module ctrl_tb;
     int steps            [2];
     int saturated_high   [2];
     int saturated_low    [2];
+    int cold_starts;
+    int start_code_steps [2];
+    int start_length_up  [2];
+    int start_length_low [2];
+    int start_code_high  [2];
+    int handovers        [2];
 
     // -----------------------------------------------------------------------
     // Per-path rules
     // -----------------------------------------------------------------------
-    // Code loaded by the warm start, at the first CLK fall out of reset
+    // Code loaded by the warm start, at the first CLK fall out of reset. With
+    // COLD the rail path takes a fixed pair and storage half its INIT code.
     function automatic logic [6:0] start_code(input int path, input ctrl_inputs_t sampled);
+        if (sampled.cold)
+            return (path == PATH_STO) ? sampled.init_sto / 2 : OUT_FIRST_CODE;
         return (path == PATH_STO) ? sampled.init_sto : sampled.init_out;
+    endfunction
+
+    function automatic int start_length(input int path, input ctrl_inputs_t sampled);
+        return (sampled.cold && path == PATH_OUT) ? OUT_FIRST_LEN : 0;
+    endfunction
+
+    // Step of a path in the start mode: UP lengthens the PMOS code by two, or
+    // shortens the NMOS length once the code is at its top; no UP lengthens
+    // the NMOS length until it reaches the trimmed on-time, then hands over.
+    function automatic void start_step(input int path, input ctrl_inputs_t sampled);
+        if (sampled.up) begin
+            if (model_code[path] != CODE_MAX) begin
+                start_code_steps[path]++;
+                model_code[path] = (model_code[path] >= CODE_MAX - 1) ? CODE_MAX : model_code[path] + 2;
+            end else if (model_length[path] != 0) begin
+                start_code_high[path]++;
+                model_length[path]--;
+            end else begin
+                start_code_high[path]++;
+                start_length_low[path]++;
+            end
+        end else if (model_length[path] >= BASE_UNITS + sampled.ncode) begin
+            handovers[path]++;
+            model_starting[path] = 1'b0;
+        end else begin
+            start_length_up[path]++;
+            model_length[path]++;
+        end
+    endfunction
+
+    // NMOS code and START seen by the one-shot for the path selected
+    function automatic logic expected_start(input int path);
+        return model_starting[path] && model_length[path] < BASE_UNITS;
+    endfunction
+
+    function automatic logic [4:0] expected_nshot(input int path, input ctrl_inputs_t now);
+        if (!model_starting[path])             return now.ncode;
+        if (model_length[path] < BASE_UNITS)   return model_length[path];
+        return model_length[path] - BASE_UNITS;
     endfunction
 
     // Step of path SEL at cycle 1 fall
@@ -116,6 +180,10 @@ module ctrl_tb;
         model_warm_pending = 1'b0;
         model_code[PATH_OUT] = 7'd0;
         model_code[PATH_STO] = 7'd0;
+        model_starting[PATH_OUT] = 1'b0;
+        model_starting[PATH_STO] = 1'b0;
+        model_length[PATH_OUT]   = 0;
+        model_length[PATH_STO]   = 0;
         expect_fire    = 1'b0;
         expect_bias_en = 1'b0;
         expect_div_en  = 1'b0;
@@ -155,10 +223,15 @@ module ctrl_tb;
         if (model_in_reset) return;
 
         if (model_warm_pending) begin
-            model_code[PATH_OUT] = start_code(PATH_OUT, sampled);
-            model_code[PATH_STO] = start_code(PATH_STO, sampled);
-            model_warm_pending   = 1'b0;
+            model_code[PATH_OUT]     = start_code(PATH_OUT, sampled);
+            model_code[PATH_STO]     = start_code(PATH_STO, sampled);
+            model_length[PATH_OUT]   = start_length(PATH_OUT, sampled);
+            model_length[PATH_STO]   = start_length(PATH_STO, sampled);
+            model_starting[PATH_OUT] = sampled.cold;
+            model_starting[PATH_STO] = sampled.cold;
+            model_warm_pending       = 1'b0;
             warm_starts++;
+            if (sampled.cold) cold_starts++;
         end
 
         case (model_cycle)
@@ -170,7 +243,8 @@ module ctrl_tb;
                 expect_zrst    = 1'b0;
             end
             1: begin
-                model_code[expect_sel] = step_code(expect_sel, model_code[expect_sel], sampled);
+                if (model_starting[expect_sel]) start_step(expect_sel, sampled);
+                else model_code[expect_sel] = step_code(expect_sel, model_code[expect_sel], sampled);
                 expect_fire    = 1'b0;
                 expect_bias_en = 1'b0;
             end
@@ -202,6 +276,8 @@ module ctrl_tb;
         compare("ZRST",    zrst,    expect_zrst);
         compare("SEL",     sel,     expect_sel);
         compare("PCODE",   pcode,   model_code[expect_sel]);
+        compare("START",   start,   expected_start(expect_sel));
+        compare("NSHOT",   nshot,   expected_nshot(expect_sel, inputs));
     endtask
 
     task automatic require(input string name, input int count);
@@ -225,6 +301,9 @@ module ctrl_tb;
 
     // chance of UP in eighths
     function automatic int up_eighths();
+        if (frames_started >= COLD_LAST_START)  return 4;
+        if (frames_started >= COLD_DOWN_START)  return 1;
+        if (frames_started >= COLD_UP_START)    return 7;
         if (frames_started >= PHASE_LAST_START) return 4;
         if (frames_started >= PHASE_DOWN_START) return 1;
         if (frames_started >= PHASE_UP_START)   return 7;
@@ -239,6 +318,8 @@ module ctrl_tb;
         int         cycle;
         logic       high;
         int         hold;
+        logic       cold;
+        logic [4:0] ncode;
         logic [6:0] init_out;
         logic [6:0] init_sto;
     } reset_plan_t;
@@ -249,25 +330,28 @@ module ctrl_tb;
     int          hold_left;
 
     function automatic reset_plan_t plan(input int frame, input int cycle, input logic high,
-                                         input int hold, input int init_out, input int init_sto);
+                                         input int hold, input logic cold, input int ncode,
+                                         input int init_out, input int init_sto);
         plan.frame    = frame;
         plan.cycle    = cycle;
         plan.high     = high;
         plan.hold     = hold;
+        plan.cold     = cold;
+        plan.ncode    = ncode;
         plan.init_out = init_out;
         plan.init_sto = init_sto;
     endfunction
 
-    //                 frame  cycle  high  hold  INIT_OUT  INIT_STO
+    //                 frame  cycle  high  hold  COLD  NCODE  INIT_OUT  INIT_STO
     initial begin
-        plans[0] = plan(  20,     0,    1,    3,       12,      100);
-        plans[1] = plan(  45,     1,    1,    1,       64,       63);
-        plans[2] = plan(  70,     1,    0,    6,        1,      126);
-        plans[3] = plan(  95,    16,    0,    2,       77,       20);
-        plans[4] = plan( 120,    31,    1,    4,       50,       90);
-        plans[5] = plan( 140,     2,    1,   65,       40,       80);
-        plans[6] = plan( 980,     0,    0,    5,      127,        0);
-        plans[7] = plan(1000,    30,    0,    3,        0,      127);
+        plans[0] = plan(  20,     0,    1,    3,    0,    13,       12,      100);
+        plans[1] = plan(  45,     1,    1,    1,    1,     0,       64,       63);
+        plans[2] = plan(  70,     1,    0,    6,    0,    31,        1,      126);
+        plans[3] = plan(  95,    16,    0,    2,    1,    31,       77,      127);
+        plans[4] = plan( 120,    31,    1,    4,    1,     5,       50,       90);
+        plans[5] = plan( 140,     2,    1,   65,    0,    13,       40,       80);
+        plans[6] = plan( 980,     0,    0,    5,    0,    20,      127,        0);
+        plans[7] = plan(1000,    30,    0,    3,    1,    31,        0,      101);
     end
 
     // Inputs move only half-way through a phase, clear of both clock edges.
@@ -285,6 +369,7 @@ module ctrl_tb;
             inputs.init_out = draw[22:16];
             inputs.init_sto = draw[29:23];
         end
+        if (draw[31:20] == 12'd1) inputs.ncode = draw[15:11];
 
         if (next_plan < RESET_COUNT) upcoming = plans[next_plan];
 
@@ -295,6 +380,8 @@ module ctrl_tb;
                      frames_started == upcoming.frame && model_cycle == upcoming.cycle &&
                      clock == upcoming.high) begin
             inputs.rst_n    = 1'b0;
+            inputs.cold     = upcoming.cold;
+            inputs.ncode    = upcoming.ncode;
             inputs.init_out = upcoming.init_out;
             inputs.init_sto = upcoming.init_sto;
             hold_left       = upcoming.hold;
@@ -320,12 +407,20 @@ module ctrl_tb;
         steps          = '{0, 0};
         saturated_high = '{0, 0};
         saturated_low  = '{0, 0};
+        cold_starts      = 0;
+        start_code_steps = '{0, 0};
+        start_length_up  = '{0, 0};
+        start_length_low = '{0, 0};
+        start_code_high  = '{0, 0};
+        handovers        = '{0, 0};
         model_cycle    = 0;
 
         clock  = 1'b0;
         inputs.rst_n    = 1'b0;
         inputs.hi       = 1'b0;
         inputs.up       = 1'b0;
+        inputs.cold     = 1'b0;
+        inputs.ncode    = 5'd13;
         inputs.init_out = 7'd40;
         inputs.init_sto = 7'd90;
         model_reset();
@@ -358,11 +453,27 @@ module ctrl_tb;
         require("rail code held at 0",      saturated_low[PATH_OUT]);
         require("storage code held at 0",   saturated_low[PATH_STO]);
         require("every planned reset taken", next_plan == RESET_COUNT);
+        require("cold starts",                 cold_starts);
+        require("rail start code stepped",     start_code_steps[PATH_OUT]);
+        require("storage start code stepped",  start_code_steps[PATH_STO]);
+        require("rail start length up",        start_length_up[PATH_OUT]);
+        require("storage start length up",     start_length_up[PATH_STO]);
+        require("rail start code at 127",      start_code_high[PATH_OUT]);
+        require("storage start code at 127",   start_code_high[PATH_STO]);
+        require("rail start length held at 0", start_length_low[PATH_OUT]);
+        require("storage start length held at 0", start_length_low[PATH_STO]);
+        require("rail path handed over",       handovers[PATH_OUT]);
+        require("storage path handed over",    handovers[PATH_STO]);
 
         $display("ctrl_tb: %0d frames, %0d checks, %0d warm starts, steps %0d/%0d, held at 127 %0d/%0d, held at 0 %0d/%0d",
                  frames_started, checks, warm_starts, steps[PATH_OUT], steps[PATH_STO],
                  saturated_high[PATH_OUT], saturated_high[PATH_STO],
                  saturated_low[PATH_OUT], saturated_low[PATH_STO]);
+        $display("ctrl_tb: %0d cold starts, start steps %0d/%0d, lengths up %0d/%0d, held at 0 %0d/%0d, hand-overs %0d/%0d",
+                 cold_starts, start_code_steps[PATH_OUT], start_code_steps[PATH_STO],
+                 start_length_up[PATH_OUT], start_length_up[PATH_STO],
+                 start_length_low[PATH_OUT], start_length_low[PATH_STO],
+                 handovers[PATH_OUT], handovers[PATH_STO]);
         $display("ctrl_tb failures %0d", failures);
         $finish;
     end
