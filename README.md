@@ -37,7 +37,7 @@ The blocks are listed in the table below.
 | cmp_zcs | circuits/cmp_zcs.spice | 3:4 MIM attenuators, node multiplexer, reset switches, StrongARM with LVT pair, SR latch | drawn, 74 x 54 um |
 | divider | circuits/divider.spice | 4 MOhm res_high_po ladder, PMOS enable, 0.8 pF hold capacitor | schematic |
 | osstegdrive | circuits/osstegdrive.spice | analog core with one supply pin per block, and the whole IP with the controller | |
-| ctrl | rtl/ctrl.sv | frame counter, frame timing, path select, two codes with warm start, clock-gated code registers | |
+| ctrl | rtl/ctrl.sv | frame counter, frame timing, path select, two codes with warm start, start mode from reset, clock-gated code registers | by the flow |
 
 The IP's ports are listed below.
 
@@ -47,8 +47,9 @@ The IP's ports are listed below.
 | VDD | supply | control supply, tied to the rail at the chip level |
 | VREF | input | 0.75 V reference for the rail comparator |
 | CLK, RST_N | input | 100 kHz clock, asynchronous reset (the clock must run during reset) |
+| COLD | input | high: start mode from reset (doc/startup.rst); low: warm start at the INIT codes |
 | NCODE[4:0] | input | NMOS on-time code, tN = 460 ns + 19 ns x NCODE nominal |
-| INIT_OUT[6:0], INIT_STO[6:0] | input | PMOS codes loaded at reset, tP = 96 ns + 5 ns x PCODE nominal |
+| INIT_OUT[6:0], INIT_STO[6:0] | input | PMOS codes loaded at reset with COLD low, tP = 96 ns + 5 ns x PCODE nominal; half of INIT_STO starts the storage path with COLD high |
 
 ## 2. Results
 
@@ -213,14 +214,17 @@ kit's stock OpenROAD flow. Both are command benches of the sign-off
 configuration with no corners, `logic` and `flow`, and `make logic` and
 `make flow` run them by hand.
 
-benches/ctrl_tb.sv holds its own reference model of the frame timing and of
-the two codes, and compares every output with it 1 ns after every clock edge
-and half-way through every phase. It runs 1,024 frames with HI and UP drawn
-from a fixed seed, first unbiased, then with UP high seven times in eight until
-both codes have been held at 127, then low until both have been held at 0.
-Eight resets are asserted in the middle of frames, in both clock phases, each
-with new INIT codes, which the warm start must load. A code limit or a path
-that the run never reached counts as a failure. The model's warm start and
+benches/ctrl_tb.sv holds its own reference model of the frame timing, the
+two codes and the start mode, and compares every output with it 1 ns after
+every clock edge and half-way through every phase. It runs 2,048 frames with
+HI and UP drawn from a fixed seed, first unbiased, then with UP high seven
+times in eight until both codes have been held at 127, then low until both
+have been held at 0, and the same three phases again in the start mode after
+a reset with COLD high, until both paths have held their PMOS code at 127,
+held their start length at 0 and handed over. Eight resets are asserted in
+the middle of frames, in both clock phases, each with new INIT codes, NCODE
+and COLD. A code limit, a start step or a path that the run never reached
+counts as a failure. The model's warm start and
 step are written once for each path, in the per-path rules of the testbench.
 benches/ctrl_reset_tb.sv counts a failure for any unknown output from the
 moment RST_N is first asserted, through a power-up reset, a reset during FIRE,
@@ -242,16 +246,17 @@ purpose. The flow repairs both corners, which are listed below.
 | slow | sky130_fd_sc_hd__ss_n40C_1v40 | the rail's lowest 1.44 V and 0 C |
 | fast | sky130_fd_sc_hd__ff_100C_1v65 | the rail's highest 1.56 V and 70 C |
 
-The run of `signoff sim signoff/osstegdrive.toml flow` at commit 72ea32d gave
-the figures below. The 278 cells, with 30 registers, 21 clock buffers, 31
-timing repair buffers and 52 tap cells, sit on a 71.7 um square die. The bench took 1.7 minutes and
-2.4 CPU-minutes, and the logic bench about 2 CPU-seconds.
+The run of `signoff sim signoff/osstegdrive.toml flow` on the controller with
+its start mode gave the figures below. Synthesis gives 463 cells, and the
+routed block, with its tap and fill cells, sits on a 104 um square die. The
+bench took about 3 minutes on two threads, and the logic bench about
+5 CPU-seconds.
 
 | Figure | Value | Corner |
 |---|---|---|
 | violations (routing DRC, antennas, placement, slew and capacitance) | 0 | both |
-| setup_slack_ns | 2989.79 | slow |
-| hold_slack_ns | 0.309 | fast |
+| setup_slack_ns | 2983.7 | slow |
+| hold_slack_ns | 0.185 | fast |
 
 The converter testbench still takes the controller's gate netlist from
 flow/synth.tcl, not from this flow.
@@ -278,7 +283,9 @@ allows for.
 
 The controller asserts ZRST at cycle 2 rise, half a cycle after it samples UP
 at cycle 1 fall, because a reset on the sampling edge races the clock-gated
-code registers. NCODE goes from its pins straight to the one-shot.
+code registers. NCODE reaches the one-shot through the controller, which
+puts its start length on the one-shot's NCODE bus while a path is in the
+start mode (doc/startup.rst).
 
 The ZCS comparator's StrongARM was resized for its extracted decision delay,
 which reached 4.03 ns at ss_cold on the storage path, where the attenuated
