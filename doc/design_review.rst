@@ -196,9 +196,9 @@ ones that needed work.
      - A start from reset with VIN at 600 mV: a shorter tN alone raises the
        input resistance as 1/tN^2 and leaves VIN near 470 mV, so the first
        full-length packets still peak near 15 mA.
-     - A start sequence that moves the packet rate or the codes with tN,
-       reviewed before it is built.
-     - pending row startup_from_reset
+     - The start mode of the controller, which moves both codes with tN,
+       reviewed before it was built (section 4).
+     - model start figures in CI, make startup (section 5)
    * - L4
      - The README's results table was empty, and one heading in
        doc/failures.rst had no underline.

@@ -145,6 +145,26 @@ Missed clock edge in a gate-level run
    stays at reltol = 1e-4, and the converter testbench fails it unless FIRE
    rises exactly once in the frame it measures, where the frame puts it.
 
+Start length taken from the plan instead of the one-shot
+   The first start mode took the one-shot's base capacitor as 24 units and
+   the START floor as 40 ns. A block run gave 19 units and 96 ns at typical,
+   so at ss (NCODE 5) the start ended with START still high and an on-time
+   164 ns longer than the trimmed one. START is now set only below 19 units,
+   and the start ends in the trimmed configuration for every NCODE.
+
+Forward current on the first storage packets
+   With the rail above regulation at release, the storage path's first
+   packets at PMOS code 0 left 1.75 mA at turn-off with storage at 0.8 V, and
+   the code steps removed only 0.09 mA each. The storage path now starts at
+   half its INIT code, which leaves reverse current from 0.8 to 1.4 V.
+
+Unknown FIRE at power-up
+   Clearing the window registers at a clock edge, so that a reset during a
+   packet would not cut it, left FIRE unknown until the second clock edge,
+   and the transistor run from reset fired a packet at time zero. The window
+   registers are back on the asynchronous reset, and the reset during a
+   packet is a limit of operation in the datasheet.
+
 5. Converter testbench
 ======================
 
