@@ -107,8 +107,8 @@ crossing-%:
 # one-off runs outside CI: the first ten packets after reset with the input
 # at 600 mV, at each storage voltage, recorded in doc/startup.rst
 startup: all
-	rm -rf build/startup
 	mkdir -p build/startup
+	rm -rf build/startup/$(CORNER).*
 	status=0; \
 	for vsto in 0.8 1.0 1.4; do \
 	    signoff sim benches/startup.toml startup --corner $(CORNER) --at vsto=$$vsto \

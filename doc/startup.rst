@@ -140,3 +140,30 @@ before STROBE and the rail. A transistor run from reset at VIN = 600 mV
 (make startup, outside CI) checks LX before STROBE, the current at each PMOS
 turn-off and VOUT over the first ten packets, with the rail at 1.52 V at
 release (so the first packets go to storage) and at 1.30 V.
+
+6. Transistor run from reset
+============================
+
+`make startup` at commit b912e66 ran the converter testbench from reset with
+COLD high at typical, on the extracted power_stage, drivers and cmp_zcs and
+the other blocks as schematics, for ten frames from each release. The INIT
+codes were the first-cut steady-state model's settled codes at that storage
+voltage (storage 37 at 0.8 and 1.0 V, 20 at 1.4 V). The table below gives
+the worst of both releases.
+
+==============================================  ========  ========  ========  ==========
+Figure                                          0.8 V     1.0 V     1.4 V     Limit
+==============================================  ========  ========  ========  ==========
+LX highest from FIRE to STROBE                  1.586 V   1.584 V   1.611 V   1.95 V
+Forward current at PMOS turn-off, worst         0.09 mA   0.08 mA   0.07 mA   1.1 mA
+Reverse current at PMOS turn-off, worst         2.31 mA   2.31 mA   2.75 mA
+Rail highest                                    1.518 V   1.518 V   1.518 V   1.56 V
+Rail gain over ten frames from 1.30 V           151 mV    152 mV    153 mV    above 0
+Storage packets of ten, release at 1.52 V       7         7         7
+Peak inductor current                           9.4 mA    9.5 mA    9.5 mA
+==============================================  ========  ========  ========  ==========
+
+The worst reverse current comes from the rail path, whose first pair is
+matched to a 1.3 V rail and so opens late into a rail at 1.5 V. The rows are
+kept in benches/startup.toml. Each run took about 5 CPU-minutes, too long for
+CI, and the slow and fast corners were not run.
