@@ -6,6 +6,7 @@ import os
 import re
 import sys
 import time
+from dataclasses import replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -13,23 +14,16 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import measure                                      # noqa: E402
 import spice                                        # noqa: E402
-from model.steady import Outside, matched_ontime, nearest_code, steady_state  # noqa: E402
+from model import blocks                           # noqa: E402
+from model.corner import collect                    # noqa: E402
+from model.parts import Outside                     # noqa: E402
+from model.steady import steady_state               # noqa: E402
 
 PARTS = Outside()
 
 # ---------------------------------------------------------------------------
 # Bench settings
 # ---------------------------------------------------------------------------
-TRIM_TEMPERATURE = 27
-TRIM_RAIL        = 1.5
-TRIM_STORAGE     = 1.0          # V, nominal mix of the one trim
-P_CTRL_ESTIMATE  = 0.25e-6      # W, control power the model adds to the load
-# Storage switch drop as the model allows for it: the switch's gate drive is
-# VSTO, less a threshold that the well bias raises near 0.73 V. Fitted to the
-# codes that settled at typical for storage at 0.8, 1.0 and 1.4 V.
-DROP_SCALE       = 0.0147       # V*V
-DROP_KNEE        = 0.733        # V
-
 CLOCK_PERIOD     = 10e-6
 CLOCK_DELAY      = 5e-6         # first rising edge
 RESET_RELEASE    = 22e-6
@@ -77,108 +71,11 @@ def environment():
 
 def cells_text(env, extra=()):
     """Listed cells, the IP's top level and every kit cell that they use."""
-    top = (ROOT / "circuits/osstegdrive.spice").read_text()
-    text = env["netlist"] + top
-    defined = {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I)}
-    used = {name.lower() for name in CELL_PATTERN.findall(text)} | {n.lower() for n in extra}
-    kit = sorted(used - defined)
-    return text + (spice.kit_subcircuits(kit) if kit else "")
+    return blocks.cells_text(env["netlist"], extra, top=True)
 
 
 def bits(value, width):
     return [(value >> bit) & 1 for bit in range(width)]
-
-
-# ---------------------------------------------------------------------------
-# One-shot runs: NMOS trim table and PMOS code table
-# ---------------------------------------------------------------------------
-BIAS_LEAD  = 5e-6       # BIAS_EN ahead of FIRE, as in the frame
-FIRE_WIDTH = 2.8e-6     # long enough for the slowest NON, PON and STROBE
-FIRE_GAP   = 0.5e-6     # codes change while FIRE and BIAS_EN are low
-FIRE_SLOT  = BIAS_LEAD + FIRE_WIDTH + FIRE_GAP
-
-
-def oneshot_deck(env, header, rail, sweep, codes, fixed):
-    """Fire the one-shot once per code, each with its own BIAS_EN window.
-
-    sweep is 'ncode' or 'pcode'; fixed is the other code.
-    """
-    count = len(codes)
-    stop = count * FIRE_SLOT
-    lines = [f"one-shot {sweep} table", header, cells_text(env, ["sky130_fd_sc_hd__buf_2",
-             "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1"]),
-             f"VSUP vdd 0 {rail}",
-             f"VEN  en_s 0 PULSE(0 {rail} {FIRE_GAP:.9g} 1n 1n {BIAS_LEAD + FIRE_WIDTH:.9g} {FIRE_SLOT:.9g})",
-             f"VFIR fire_s 0 PULSE(0 {rail} {FIRE_GAP + BIAS_LEAD:.9g} 1n 1n {FIRE_WIDTH:.9g} {FIRE_SLOT:.9g})",
-             "XBEN en_s 0 0 vdd vdd bias_en sky130_fd_sc_hd__buf_2",
-             "XBFI fire_s 0 0 vdd vdd fire sky130_fd_sc_hd__buf_2"]
-
-    # code bits change at the start of each slot, with FIRE and BIAS_EN low
-    width = 5 if sweep == "ncode" else 7
-    for bit in range(width):
-        points = ["0", f"{rail if (codes[0] >> bit) & 1 else 0}"]
-        for index in range(1, count):
-            at = index * FIRE_SLOT + FIRE_GAP / 4
-            before = rail if (codes[index - 1] >> bit) & 1 else 0
-            after = rail if (codes[index] >> bit) & 1 else 0
-            points += [f"{at:.9g}", f"{before}", f"{at + 1e-9:.9g}", f"{after}"]
-        lines.append(f"VB{bit} sweep{bit}_s 0 PWL({' '.join(points)})")
-        lines.append(f"XBB{bit} sweep{bit}_s 0 0 vdd vdd sweep{bit} sky130_fd_sc_hd__buf_2")
-
-    fixed_bits = bits(fixed, 7 if sweep == "ncode" else 5)
-    if sweep == "ncode":
-        ncode = [f"sweep{bit}" for bit in range(5)]
-        pcode = ["vdd" if bit else "0" for bit in fixed_bits]
-    else:
-        ncode = ["vdd" if bit else "0" for bit in fixed_bits]
-        pcode = [f"sweep{bit}" for bit in range(7)]
-
-    lines += [
-        f"XDUT fire {' '.join(ncode)} {' '.join(pcode)} bias_en 0 noff non pon strobe damp vdd 0 oneshot",
-        "* MN gate sense stand-in",
-        "XSEN non 0 0 vdd vdd non_b sky130_fd_sc_hd__inv_1",
-        "XDLY non_b 0 0 vdd vdd noff sky130_fd_sc_hd__buf_1",
-        "* driver and comparator inputs",
-        "XLN non 0 0 vdd vdd non_l sky130_fd_sc_hd__inv_1",
-        "XLP pon 0 0 vdd vdd pon_l sky130_fd_sc_hd__inv_1",
-        "XLD damp 0 0 vdd vdd damp_l sky130_fd_sc_hd__inv_1",
-        "CLS strobe 0 20f",
-        f".tran 1n {stop:.9g} 0 20n",
-        ".option reltol=1e-4",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save v(non) v(pon)",
-        "run",
-        "wrdata pulses.txt v(non) v(pon)",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def superposed(widths, bit_count):
-    """Table of every code from the code-0 time and one run per bit.
-
-    widths[0] is code 0 and widths[1 + b] is code 2**b. The binary-weighted
-    capacitors add, so each code is code 0 plus the steps of its bits.
-    """
-    steps = [widths[1 + bit] - widths[0] for bit in range(bit_count)]
-    return [widths[0] + sum(steps[bit] for bit in range(bit_count) if (code >> bit) & 1)
-            for code in range(2 ** bit_count)]
-
-
-def oneshot_table(env, header, rail, sweep, codes, fixed, name):
-    folder = env["folder"] / name
-    deck = oneshot_deck(env, header, rail, sweep, codes, fixed)
-    spice.run(deck, folder, name)
-    wave = measure.read_wrdata(folder / "pulses.txt", ["v(non)", "v(pon)"])
-    signal = wave["v(non)"] if sweep == "ncode" else wave["v(pon)"]
-    widths = measure.pulse_widths(wave["time"], signal, rail / 2)
-    if len(widths) != len(codes):
-        raise measure.MeasureError(f"{name}: {len(widths)} pulses for {len(codes)} codes")
-    return widths
 
 
 # ---------------------------------------------------------------------------
@@ -472,31 +369,13 @@ def main():
     log = []
     started = time.process_time()
 
-    # one trim at 27 C and 1.5 V
-    t_n_target = matched_ontime(TRIM_STORAGE, PARTS.p_load)
-    trim_header = spice.corner_header(env["header"], TRIM_TEMPERATURE)
-    weights = [0] + [1 << bit for bit in range(5)]
-    trim = superposed(oneshot_table(env, trim_header, TRIM_RAIL, "ncode", weights, 40,
-                                    "trim_bits"), 5)
-    guess = nearest_code(trim, t_n_target)
-    nearby = [code for code in (guess - 1, guess, guess + 1) if 0 <= code <= 31]
-    measured = oneshot_table(env, trim_header, TRIM_RAIL, "ncode", nearby, 40, "trim")
-    ncode = nearby[nearest_code(measured, t_n_target)]
-    note(log, f"trim: target {t_n_target * 1e9:.1f} ns, NCODE {ncode} gives "
-               f"{measured[nearby.index(ncode)] * 1e9:.1f} ns")
-
-    # on-times at the corner's own temperature
+    # model parameters from the blocks at this corner; the logic's share
+    # comes from this bench's own gate-netlist run further down
+    setup = blocks.Setup(env["header"], env["netlist"], folder / "model", PARTS)
+    corner = collect(setup, logic_power=0.0, log=lambda line: note(log, f"model: {line}"))
+    ncode = corner.ncode
     header = spice.corner_header(env["header"])
-    weights = [0] + [1 << bit for bit in range(7)]
-    pmos = superposed(oneshot_table(env, header, PARTS.v_rail, "pcode", weights, ncode,
-                                    "pcode_bits"), 7)
-    t_n = oneshot_table(env, header, PARTS.v_rail, "ncode", [ncode], 40, "ncode")[0]
-    note(log, f"corner: tN {t_n * 1e9:.1f} ns, tP {pmos[0] * 1e9:.1f} to {pmos[-1] * 1e9:.1f} ns")
-
-    # model's steady state
-    p_rail = PARTS.p_load + P_CTRL_ESTIMATE
-    drop = DROP_SCALE / (env["vsto"] - DROP_KNEE)
-    state = steady_state(env["vsto"], t_n, p_rail, pmos, drop, PARTS)
+    state = steady_state(corner, env["vsto"])
     note(log, f"model: VIN {state.v_in * 1e3:.1f} mV, peak {state.i_peak * 1e3:.2f} mA, "
                f"codes {state.code_out}/{state.code_sto}, output share {state.share_out:.2f}")
 
@@ -504,13 +383,20 @@ def main():
     code_out, out_ok = confirm_code(env, header, state, ncode, "out", state.code_out, vvp, log)
     code_sto, sto_ok = confirm_code(env, header, state, ncode, "sto", state.code_sto, vvp, log)
 
-    # eight packets
+    # eight packets, from the model's state at the codes confirmed; the input
+    # starts where its sawtooth is at the run's start, FIRST_FIRE before a packet
+    settled = steady_state(corner, env["vsto"], codes={"out": code_out, "sto": code_sto})
+    start = replace(settled, v_in=settled.v_in_after(PARTS, FRAME - FIRST_FIRE))
     stop = WINDOW_START + PACKETS * FRAME + 2e-6
-    wave, cpu = run_converter(env, "packets", header, state, ncode, (code_out, code_sto),
-                              state.v_out, stop, vvp)
+    wave, cpu = run_converter(env, "packets", header, start, ncode, (code_out, code_sto),
+                              settled.v_out, stop, vvp)
 
     # logic supply from the gate netlist
     p_logic = logic_power(env, header, (code_out, code_sto), cdl)
+
+    # the model at this bench's logic power
+    corner.logic_power = p_logic
+    model = steady_state(corner, env["vsto"])
 
     figures = measure.converter_figures(
         wave, packets_of(wave, PARTS.v_rail), WINDOW_START, WINDOW_START + PACKETS * FRAME,
@@ -520,6 +406,9 @@ def main():
         figures["code_err_out"] = code_out - state.code_out
     if sto_ok:
         figures["code_err_sto"] = code_sto - state.code_sto
+    figures["model_eff_pct"] = model.efficiency(PARTS)
+    figures["model_err_pts"] = abs(figures["model_eff_pct"] - figures["eff_pct"])
+    figures["model_vin_mV"] = settled.v_in * 1e3
     figures.update({
         "code_out": code_out,
         "code_sto": code_sto,
@@ -537,5 +426,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (measure.MeasureError, spice.SimulationError) as error:
+    except (measure.MeasureError, spice.SimulationError, blocks.BlockError, ValueError) as error:
         sys.exit(f"converter: {error}")

@@ -1,152 +1,180 @@
 # ---------------------------------------------------------------------------
-# steady.py  Steady-state packet model of the converter
+# steady.py  Steady state of the converter at one corner
 # ---------------------------------------------------------------------------
-"""Discontinuous-conduction packet equations, with ideal switches.
+from dataclasses import dataclass, field, replace
 
-Each frame fires one packet: the NMOS stores it for tN, a PMOS empties it
-into the node the output comparator chose for tP.
-"""
+import numpy as np
 
-from dataclasses import dataclass, field
-import math
+from model.packet import packet
 
-
-@dataclass(frozen=True)
-class Outside:
-    """Lumped parts outside the IP, as in the converter testbench."""
-    voc:         float = 0.600       # V, generator open-circuit voltage
-    r_source:    float = 20e3        # Ohm, generator resistance
-    inductance:  float = 22e-6       # H
-    c_in:        float = 220e-9      # F
-    c_out:       float = 47e-9       # F
-    frame_rate:  float = 100e3 / 32  # Hz, one packet a frame
-    v_rail:      float = 1.5         # V, regulated output
-    p_load:      float = 1e-6        # W, load on the rail
-
-    @property
-    def p_available(self):
-        return self.voc ** 2 / (4 * self.r_source)
-
-
-# ---------------------------------------------------------------------------
-# One packet
-# ---------------------------------------------------------------------------
-def peak_current(v_in, t_n, parts=Outside()):
-    return v_in * t_n / parts.inductance
-
-
-def pmos_time(v_in, v_node, i_peak, parts=Outside()):
-    """Time for the inductor current to fall from i_peak to zero into v_node."""
-    return parts.inductance * i_peak / (v_node - v_in)
-
-
-def packet_charge(v_in, v_node, t_n, parts=Outside()):
-    """Charge drawn from the input node during one packet."""
-    i_peak = peak_current(v_in, t_n, parts)
-    return i_peak * (t_n + pmos_time(v_in, v_node, i_peak, parts)) / 2
-
-
-def packet_energy(v_in, v_node, t_n, parts=Outside()):
-    """Energy delivered into v_node by one packet."""
-    i_peak = peak_current(v_in, t_n, parts)
-    return v_node * i_peak * pmos_time(v_in, v_node, i_peak, parts) / 2
-
-
-def input_resistance(v_in, v_node, t_n, parts=Outside()):
-    """Rin = 2 L (1 - Vin/Vnode) / (tN^2 f)."""
-    return 2 * parts.inductance * (1 - v_in / v_node) / (t_n ** 2 * parts.frame_rate)
-
-
-# ---------------------------------------------------------------------------
-# Path mix and equilibrium
-# ---------------------------------------------------------------------------
-def output_share(v_in, v_sto, t_n, p_rail, parts=Outside()):
-    """Share of packets the rail needs to carry p_rail, the rest to storage."""
-    per_packet = packet_energy(v_in, parts.v_rail, t_n, parts) * parts.frame_rate
-    return min(1.0, p_rail / per_packet)
-
-
-def mean_charge(v_in, v_sto, t_n, p_rail, parts=Outside()):
-    share = output_share(v_in, v_sto, t_n, p_rail, parts)
-    return (share * packet_charge(v_in, parts.v_rail, t_n, parts)
-            + (1 - share) * packet_charge(v_in, v_sto, t_n, parts))
-
-
-def equilibrium_input(v_sto, t_n, p_rail, parts=Outside()):
-    """Input voltage where the generator current equals the packets' mean current.
-
-    (VOC - Vin) / Rs = f Q(Vin), solved by bisection: the left side falls and
-    the right side rises with Vin.
-    """
-    def excess(v_in):
-        supplied = (parts.voc - v_in) / parts.r_source
-        drawn = parts.frame_rate * mean_charge(v_in, v_sto, t_n, p_rail, parts)
-        return supplied - drawn
-
-    low, high = 1e-3, parts.voc
-    for _ in range(60):
-        middle = (low + high) / 2
-        if excess(middle) > 0:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
-
-
-def matched_ontime(v_sto, p_rail, parts=Outside()):
-    """NMOS on-time that puts the equilibrium input at VOC / 2."""
-    v_in = parts.voc / 2
-    wanted = (parts.voc - v_in) / parts.r_source / parts.frame_rate
-
-    low, high = 50e-9, 5e-6
-    for _ in range(60):
-        middle = (low + high) / 2
-        if mean_charge(v_in, v_sto, middle, p_rail, parts) < wanted:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
-
-
-# ---------------------------------------------------------------------------
-# Codes and starting point for a transistor run
-# ---------------------------------------------------------------------------
-def nearest_code(table, target):
-    """Code whose measured time is nearest the target; table[code] in seconds."""
-    return min(range(len(table)), key=lambda code: abs(table[code] - target))
+CODE_MAX = 127
 
 
 @dataclass
 class SteadyState:
-    v_in:       float
-    v_out:      float
-    i_peak:     float
-    share_out:  float
-    t_p_out:    float
-    t_p_sto:    float
-    code_out:   int = 0
-    code_sto:   int = 0
-    extra:      dict = field(default_factory=dict)
+    v_in:        float          # V, input equilibrium
+    v_out:       float          # V, rail just before a decision
+    v_sto:       float
+    share_out:   float          # packets to the rail
+    i_peak:      float          # A, mean of both paths
+    code_out:    int            # lowest code that answers DOWN
+    code_sto:    int
+    p_source:    float          # W from the generator
+    p_out:       float          # W into the rail pin
+    p_sto:       float          # W into the storage pin
+    p_ctrl:      float          # W from the rail for control, drivers, logic and leakage
+    losses:      dict = field(default_factory=dict)      # W by cause
+    i_off:       dict = field(default_factory=dict)      # path: worst A at turn-off
+    share_off:   dict = field(default_factory=dict)      # path: worst share of peak
+
+    charge_in:   float = 0.0    # C, mean charge a packet
+
+    def v_in_after(self, parts, elapsed):
+        """Input on its sawtooth, elapsed seconds after a packet.
+
+        The packet drops CIN by Q / CIN at once, and the generator recharges
+        it towards VOC over the frame, about the mean v_in.
+        """
+        tau = parts.r_source * parts.c_in
+        drop = self.charge_in / parts.c_in
+        recovery = np.exp(-parts.frame / tau)
+        low = parts.voc - drop / (1 - recovery)
+        mean = parts.voc + (low - parts.voc) * tau / parts.frame * (1 - recovery)
+        low += self.v_in - mean
+        return parts.voc + (low - parts.voc) * np.exp(-elapsed / tau)
+
+    @property
+    def p_net(self):
+        return self.p_out + self.p_sto - self.p_ctrl
+
+    def efficiency(self, parts):
+        return 100 * self.p_net / parts.p_available
 
 
-def steady_state(v_sto, t_n, p_rail, pmos_table=None, sto_drop=0.0, parts=Outside()):
-    """Equilibrium of one corner: input, codes and a rail value to start from.
+def ontimes(corner, path, code):
+    """NMOS and PMOS conduction times of a packet, driver delays included."""
+    return corner.t_n + corner.extra_n, corner.pmos_table[code] + corner.extra_p[path]
 
-    sto_drop is the extra voltage the storage switch holds across itself while
-    it conducts, which shortens the storage packet's tP.
+
+def path_packet(corner, path, code, v_in, v_out, v_sto, t_n=None):
+    """Packet at the input's mean over the frame, which is its mean while the packet flows."""
+    parts, switches = corner.outside, corner.switches_cached
+    t_n_default, t_p = ontimes(corner, path, code)
+    node = v_out if path == "out" else v_sto
+    return packet(v_in, node, v_out, t_n_default if t_n is None else t_n, t_p, path,
+                  switches, v_sto, parts)
+
+
+def settled_code(corner, path, v_in, v_out, v_sto, t_n=None):
+    """Lowest code whose packet answers DOWN.
+
+    The search then alternates between this code and the one below, so a
+    packet of each stands for the path in steady state.
     """
-    v_in = equilibrium_input(v_sto, t_n, p_rail, parts)
-    i_peak = peak_current(v_in, t_n, parts)
-    t_p_out = pmos_time(v_in, parts.v_rail, i_peak, parts)
-    t_p_sto = pmos_time(v_in, v_sto + sto_drop, i_peak, parts)
-    share = output_share(v_in, v_sto, t_n, p_rail, parts)
+    threshold = corner.zcs_current(path, v_sto)
 
-    # rail sawtooth: it sags each frame and an output packet lifts it
-    sag = p_rail / (parts.frame_rate * parts.c_out * parts.v_rail)
-    v_out = parts.v_rail - sag / 2
+    def up(code):
+        return path_packet(corner, path, code, v_in, v_out, v_sto, t_n).i_off > threshold
 
-    state = SteadyState(v_in, v_out, i_peak, share, t_p_out, t_p_sto)
-    if pmos_table is not None:
-        state.code_out = nearest_code(pmos_table, t_p_out)
-        state.code_sto = nearest_code(pmos_table, t_p_sto)
+    if not up(0):
+        return 0
+    if up(CODE_MAX):
+        return CODE_MAX
+    low, high = 0, CODE_MAX
+    while high - low > 1:
+        middle = (low + high) // 2
+        if up(middle):
+            low = middle
+        else:
+            high = middle
+    return high
+
+
+def limit_cycle(corner, path, code, v_in, v_out, v_sto, t_n=None):
+    codes = [max(code - 1, 0), code]
+    return [path_packet(corner, path, c, v_in, v_out, v_sto, t_n) for c in codes]
+
+
+def _mean(packets, name):
+    return float(np.mean([getattr(p, name) for p in packets]))
+
+
+def steady_state(corner, v_sto, parts=None, t_n=None, codes=None, iterations=5):
+    """Input equilibrium, path mix and codes, with the search in its limit cycle.
+
+    The rail sits at the rail comparator's threshold. The share of packets
+    to the rail is what carries the load and the control power, and the
+    input settles where the generator's current (VOC - Vin) / Rs equals the
+    packets' mean charge times the frame rate. codes, when given, hold each
+    path's search at that code instead of the one the model finds.
+    """
+    parts = corner.outside if parts is None else parts
+    corner = corner.with_parts(parts)
+    v_out = corner.rail_threshold
+    frame_rate = parts.frame_rate
+    load = v_out ** 2 / parts.r_load
+    v_in = parts.voc / 2
+    share = 0.5
+    fixed = codes
+
+    for _ in range(iterations):
+        if fixed is None:
+            codes = {path: settled_code(corner, path, v_in, v_out, v_sto, t_n)
+                     for path in ("out", "sto")}
+
+        def mix(v_in):
+            packets = {path: limit_cycle(corner, path, codes[path], v_in, v_out, v_sto, t_n)
+                       for path in ("out", "sto")}
+            to_rail = {path: _mean(packets[path], "energy_rail") for path in packets}
+            to_rail["out"] += _mean(packets["out"], "energy_node")
+            control = {path: corner.control_energy(path, v_sto) for path in packets}
+            denominator = to_rail["out"] - to_rail["sto"] - control["out"] + control["sto"]
+            wanted = load / frame_rate + control["sto"] - to_rail["sto"]
+            share = min(1.0, max(0.0, wanted / denominator)) if denominator > 0 else 1.0
+            charge = (share * _mean(packets["out"], "charge_in")
+                      + (1 - share) * _mean(packets["sto"], "charge_in"))
+            return share, charge, packets
+
+        low, high = 0.02, parts.voc * 0.98
+        for _ in range(30):
+            middle = (low + high) / 2
+            share, charge, _ = mix(middle)
+            if (parts.voc - middle) / parts.r_source > frame_rate * charge:
+                low = middle
+            else:
+                high = middle
+        v_in = (low + high) / 2
+
+    share, charge, packets = mix(v_in)
+    weights = {"out": share, "sto": 1 - share}
+    p_out = frame_rate * (share * (_mean(packets["out"], "energy_node")
+                                   + _mean(packets["out"], "energy_rail"))
+                          + (1 - share) * _mean(packets["sto"], "energy_rail"))
+    p_sto = frame_rate * (1 - share) * _mean(packets["sto"], "energy_node")
+    p_ctrl = frame_rate * sum(weights[path] * corner.control_energy(path, v_sto) for path in weights)
+
+    losses = {}
+    for name in packets["out"][0].losses:
+        losses[name] = frame_rate * sum(
+            weights[path] * float(np.mean([p.losses[name] for p in packets[path]]))
+            for path in weights)
+    p_source = (parts.voc - v_in) * v_in / parts.r_source
+    losses["mismatch"] = parts.p_available - p_source
+
+    sag = load / (frame_rate * parts.c_out * v_out)
+    state = SteadyState(
+        v_in=v_in, v_out=v_out - sag / 2, v_sto=v_sto, share_out=share,
+        i_peak=float(np.mean([p.i_peak for path in packets for p in packets[path]])),
+        code_out=codes["out"], code_sto=codes["sto"], p_source=p_source, p_out=p_out,
+        p_sto=p_sto, p_ctrl=p_ctrl, losses=losses, charge_in=charge)
+    for path in packets:
+        worst = max(packets[path], key=lambda p: abs(p.i_off))
+        state.i_off[path] = worst.i_off
+        state.share_off[path] = abs(worst.i_off) / worst.i_peak
     return state
+
+
+def with_source(parts, voc, p_load=None):
+    """Parts with another generator voltage, and the load scaled with the power available."""
+    scale = (voc / parts.voc) ** 2
+    return replace(parts, voc=voc, p_load=parts.p_load * scale if p_load is None else p_load)

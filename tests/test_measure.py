@@ -12,7 +12,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import measure                      # noqa: E402
 from measure import MeasureError, Packet   # noqa: E402
-from model.steady import Outside    # noqa: E402
+from model.parts import Outside     # noqa: E402
 
 
 # ---------------------------------------------------------------------------

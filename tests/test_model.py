@@ -1,44 +1,258 @@
 # ---------------------------------------------------------------------------
-# test_model.py  Known-answer tests of the steady-state model
+# test_model.py  Known-answer tests of the converter model
 # ---------------------------------------------------------------------------
 import sys
+from dataclasses import replace
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model import steady                     # noqa: E402
+from model import blocks, frames, ideal, packet, steady   # noqa: E402
+from model.corner import Corner                           # noqa: E402
+from model.parts import Outside                           # noqa: E402
 
-PARTS = steady.Outside()
+PARTS = Outside()
+IDEAL = replace(PARTS, r_coil=0.0, r_pin=0.0)
+CURRENT = np.arange(-10e-3, 25e-3 + 1e-6, 0.25e-3)
 
 
-def test_peak_and_pmos_time():
+def switches(mn=0.0, mpo=0.0, mps=0.0, well=0.6, c_lx=1e-18):
+    """Switch tables of constant-resistance or constant-drop switches."""
+    def table(value):
+        return value(CURRENT) if callable(value) else np.full(len(CURRENT), value)
+    return packet.Switches(CURRENT, table(mn), table(mpo), {0.8: table(mps), 1.4: table(mps)},
+                           table(well), c_lx)
+
+
+def corner(**changes):
+    """A corner with round numbers: 2 Ohm switches, 5 ns code steps from 100 ns."""
+    values = dict(
+        ncode=13, t_n_trim=713e-9, t_n=713e-9, pmos_table=[100e-9 + 5e-9 * c for c in range(128)],
+        start_table={0: 40e-9, 31: 630e-9}, strobe_delay=6e-9, oneshot_energy=2e-12,
+        switches={"current": CURRENT.tolist(), "mn": (0.5 * CURRENT).tolist(),
+                  "mpo": (2 * CURRENT).tolist(), "mps": [[0.8, (2 * CURRENT).tolist()],
+                                                          [1.4, (2 * CURRENT).tolist()]],
+                  "well": np.full(len(CURRENT), 0.6).tolist(), "c_lx": 12e-12},
+        leakage=[[0.8, 1.4], [1e-10, 1e-10]], driver_energy={"out": 20e-12, "sto": 30e-12},
+        driver_idle=1e-9, off_delay={"out": 1e-9, "sto": 1e-9}, coupling={"out": 0.0, "sto": 0.0},
+        extra_n=0.0, extra_p={"out": 0.0, "sto": 0.0}, rail_threshold=1.5, cmp_energy=0.3e-12,
+        divider_energy=9e-12, noise_rail_cmp=1e-4, zcs_out=0.0, zcs_sto=[[0.8, 0.0], [1.4, 0.0]],
+        zcs_energy=2.4e-12, noise_zcs=1.7e-4, zcs_gain=0.75, logic_power=30e-9)
+    values.update(changes)
+    return Corner(**values)
+
+
+# ---------------------------------------------------------------------------
+# Ideal packet
+# ---------------------------------------------------------------------------
+def test_ideal_peak_and_pmos_time():
     # 300 mV for 713 ns into 22 uH: 9.72 mA, then 1.2 V across the coil
-    peak = steady.peak_current(0.3, 713e-9)
+    peak = ideal.peak_current(0.3, 713e-9)
     assert peak == pytest.approx(9.7227e-3, rel=1e-4)
-    assert steady.pmos_time(0.3, 1.5, peak) == pytest.approx(22e-6 * peak / 1.2)
+    assert ideal.pmos_time(0.3, 1.5, peak) == pytest.approx(22e-6 * peak / 1.2)
 
 
-def test_input_resistance_matches_charge():
-    v_in, v_node, t_n = 0.3, 1.0, 700e-9
-    charge = steady.packet_charge(v_in, v_node, t_n)
-    r_in = steady.input_resistance(v_in, v_node, t_n)
-    assert r_in == pytest.approx(v_in / (charge * PARTS.frame_rate), rel=1e-9)
-
-
-def test_matched_ontime_of_the_nominal_mix():
-    t_n = steady.matched_ontime(1.0, 1e-6)
+def test_ideal_matched_ontime_of_the_nominal_mix():
+    t_n = ideal.matched_ontime(1.0, 1e-6)
     assert t_n == pytest.approx(713e-9, rel=2e-3)
-    assert steady.equilibrium_input(1.0, t_n, 1e-6) == pytest.approx(0.3, abs=1e-4)
+    assert ideal.equilibrium_input(1.0, t_n, 1e-6) == pytest.approx(0.3, abs=1e-4)
 
 
-def test_equilibrium_moves_with_the_ontime():
-    short = steady.equilibrium_input(1.0, 600e-9, 1e-6)
-    long = steady.equilibrium_input(1.0, 800e-9, 1e-6)
-    assert short > 0.3 > long
+# ---------------------------------------------------------------------------
+# Packet equations
+# ---------------------------------------------------------------------------
+def test_lossless_packet_matches_the_triangle():
+    tables = switches()
+    peak = 0.3 * 713e-9 / 22e-6
+    t_zero = 22e-6 * peak / 1.2
+    shot = packet.packet(0.3, 1.5, 1.5, 713e-9, t_zero, "out", tables, parts=IDEAL)
+    assert shot.i_peak == pytest.approx(peak, rel=1e-3)
+    assert shot.t_zero == pytest.approx(t_zero, rel=1e-3)
+    assert abs(shot.i_off) < 1e-3 * peak
+    # the node takes the coil's energy and what the input adds while it resets
+    assert shot.energy_node == pytest.approx(1.5 * peak * t_zero / 2, rel=2e-3)
+    assert shot.energy_node == pytest.approx(22e-6 * peak ** 2 / 2 + 0.3 * peak * t_zero / 2,
+                                             rel=2e-3)
+    assert shot.charge_in == pytest.approx(peak * (713e-9 + t_zero) / 2, rel=2e-3)
+    assert sum(shot.losses.values()) < 1e-3 * shot.energy_node
 
 
-def test_nearest_code_both_orders():
-    assert steady.nearest_code([100e-9, 105e-9, 111e-9], 109e-9) == 2
-    assert steady.nearest_code([111e-9, 105e-9, 100e-9], 109e-9) == 0
+def test_pmos_drop_shortens_the_reset_and_costs_its_charge():
+    # a constant 0.1 V across MPO adds to the node, it never helps the coil
+    tables = switches(mpo=0.1)
+    shot = packet.packet(0.3, 1.5, 1.5, 713e-9, 1e-9, "out", tables, parts=IDEAL)
+    peak = shot.i_peak
+    assert shot.t_zero == pytest.approx(22e-6 * peak / 1.3, rel=2e-3)
+    full = packet.packet(0.3, 1.5, 1.5, 713e-9, shot.t_zero, "out", tables, parts=IDEAL)
+    charge = peak * shot.t_zero / 2
+    assert full.losses["pmos"] == pytest.approx(0.1 * charge, rel=5e-3)
+    assert full.energy_node == pytest.approx(1.5 * charge, rel=5e-3)
+
+
+def test_early_turn_off_leaves_forward_current():
+    tables = switches()
+    peak = 0.3 * 713e-9 / 22e-6
+    t_zero = 22e-6 * peak / 1.2
+    early = packet.packet(0.3, 1.5, 1.5, 713e-9, t_zero - 20e-9, "out", tables, parts=IDEAL)
+    late = packet.packet(0.3, 1.5, 1.5, 713e-9, t_zero + 20e-9, "out", tables, parts=IDEAL)
+    assert early.i_off == pytest.approx(20e-9 * 1.2 / 22e-6, rel=5e-3)
+    assert late.i_off == pytest.approx(-20e-9 * 1.2 / 22e-6, rel=5e-3)
+
+    # the current left goes through the 0.6 V well diode into the rail
+    charge = 22e-6 * early.i_off ** 2 / (2 * (1.5 + 0.6 - 0.3))
+    assert early.energy_rail == pytest.approx(1.5 * charge, rel=2e-2)
+    assert late.energy_rail == 0.0
+    assert late.losses["residual"] == pytest.approx(22e-6 * late.i_off ** 2 / 2, rel=1e-9)
+
+
+def test_coil_resistance_loss_of_a_triangle():
+    parts = replace(IDEAL, r_coil=0.22)
+    tables = switches()
+    first = packet.packet(0.3, 1.5, 1.5, 713e-9, 1e-9, "out", tables, parts=parts)
+    shot = packet.packet(0.3, 1.5, 1.5, 713e-9, first.t_zero, "out", tables, parts=parts)
+    expected = 0.22 * shot.i_peak ** 2 * (713e-9 + shot.t_zero) / 3
+    assert shot.losses["coil"] == pytest.approx(expected, rel=2e-2)
+
+
+def test_lx_capacitance_losses():
+    tables = switches(c_lx=12e-12)
+    shot = packet.packet(0.3, 1.5, 1.5, 713e-9, 1e-6, "out", tables, parts=IDEAL)
+    assert shot.losses["lx"] == pytest.approx(12e-12 * (1.2 ** 2 + 0.3 ** 2) / 2, rel=1e-6)
+
+
+def test_storage_table_between_grid_points():
+    tables = packet.Switches(CURRENT, CURRENT * 0, CURRENT * 0,
+                             {0.8: np.full(len(CURRENT), 0.3), 1.4: np.full(len(CURRENT), 0.1)},
+                             CURRENT * 0, 1e-12)
+    assert tables.drop("sto", 5e-3, 1.1) == pytest.approx(0.2)
+    assert tables.drop("sto", 5e-3, 0.5) == pytest.approx(0.3)
+    assert tables.drop("sto", 5e-3, 1.6) == pytest.approx(0.1)
+
+
+def test_pinched_reverse_current_stays():
+    # MPS that cannot pull LX more than 0.3 V under storage holds its current
+    drop = np.where(CURRENT < -1e-3, -1.0, 0.0)
+    tables = switches(mps=drop)
+    shot = packet.packet(0.3, 0.8, 1.5, 713e-9, 5e-6, "sto", tables, v_sto=0.8, parts=IDEAL)
+    assert -1.3e-3 < shot.i_off <= -0.9e-3
+
+
+# ---------------------------------------------------------------------------
+# Steady state and records
+# ---------------------------------------------------------------------------
+def test_equilibrium_balances_the_generator():
+    model = corner()
+    state = steady.steady_state(model, 1.0)
+    supplied = (PARTS.voc - state.v_in) / PARTS.r_source
+    assert supplied == pytest.approx(PARTS.frame_rate * state.charge_in, rel=5e-3)
+    assert 0.25 < state.v_in < 0.35
+    assert 0 < state.share_out < 1
+    assert state.p_source == pytest.approx(state.p_out + state.p_sto + sum(
+        value for name, value in state.losses.items() if name != "mismatch"), rel=0.03)
+
+
+def test_settled_code_brackets_zero_current():
+    model = corner()
+    state = steady.steady_state(model, 1.0)
+    below = steady.path_packet(model, "out", state.code_out - 1, state.v_in, 1.5, 1.0)
+    at = steady.path_packet(model, "out", state.code_out, state.v_in, 1.5, 1.0)
+    assert below.i_off > 0 >= at.i_off
+
+
+def test_sawtooth_mean_is_the_equilibrium():
+    model = corner()
+    state = steady.steady_state(model, 1.0)
+    times = np.linspace(0, PARTS.frame, 2001)
+    values = state.v_in_after(PARTS, times)
+    assert np.mean(values) == pytest.approx(state.v_in, abs=2e-4)
+    assert values[0] - values[-1] == pytest.approx(-state.charge_in / PARTS.c_in, rel=0.02)
+
+
+def test_frames_agree_with_the_steady_state():
+    model = corner()
+    state = steady.steady_state(model, 1.0)
+    controller = frames.TodayController(model, state.code_out, state.code_sto)
+    record = frames.run_frames(model, controller, 400, state.v_in_after(PARTS, PARTS.frame),
+                               state.v_out, 1.0)
+    assert record.efficiency(PARTS) == pytest.approx(state.efficiency(PARTS), abs=1.5)
+    assert np.mean(record.v_in_mean) == pytest.approx(state.v_in, abs=3e-3)
+
+
+def test_controller_steps_and_saturates():
+    model = corner()
+    controller = frames.TodayController(model, 127, 0)
+    controller.update("out", True)
+    controller.update("sto", False)
+    assert controller.codes == {"out": 127, "sto": 0}
+    controller.update("out", False)
+    controller.update("sto", True)
+    assert controller.codes == {"out": 126, "sto": 1}
+    assert controller.plan(True)[0] == "sto"
+    assert controller.plan(False)[2] == pytest.approx(100e-9 + 5e-9 * 126)
+
+
+def test_settling_frame_both_ways():
+    assert frames.settling_frame([0.6, 0.4, 0.309, 0.305, 0.30], 0.30, 0.01) == 2
+    assert frames.settling_frame([0.2, 0.25, 0.295, 0.30, 0.301], 0.30, 0.01) == 2
+    with pytest.raises(ValueError):
+        frames.settling_frame([0.6, 0.4, 0.35], 0.30, 0.01)
+
+
+def test_turn_off_extremes_in_both_orders():
+    for order in (1, -1):
+        record = frames.Record(i_off=[5e-3, -1e-3, 2e-3][::order], i_peak=[10e-3, 10e-3, 4e-3][::order])
+        worst = frames.turn_off_extremes(record)
+        assert worst["forward"][0] == 5e-3 and worst["forward"][1] == pytest.approx(0.5)
+        assert worst["reverse"][0] == -1e-3 and worst["reverse"][1] == pytest.approx(-0.1)
+
+
+# ---------------------------------------------------------------------------
+# Block-run helpers
+# ---------------------------------------------------------------------------
+def test_superposed_table():
+    table = blocks.superposed([100, 105, 110, 120], 3)
+    assert table == [100, 105, 110, 115, 120, 125, 130, 135]
+
+
+def test_printed_figures():
+    log = "junk\n@threshold = 1.50065\n@q_cmp = -1.2E-13\n"
+    assert blocks.printed(log, ["threshold", "q_cmp"], "deck") == {
+        "threshold": 1.50065, "q_cmp": -1.2e-13}
+    with pytest.raises(blocks.BlockError):
+        blocks.printed(log, ["threshold", "i_cmp"], "deck")
+    with pytest.raises(blocks.BlockError):
+        blocks.printed("@threshold = \n", ["threshold"], "deck")
+    with pytest.raises(blocks.BlockError):
+        blocks.printed("@threshold = nan\n", ["threshold"], "deck")
+
+
+def test_read_table_refuses_garble(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("0 1\n1 2\n")
+    assert blocks.read_table(good, 2).shape == (2, 2)
+    bad = tmp_path / "bad.txt"
+    bad.write_text("0 1\n1 x\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.read_table(bad, 2)
+    with pytest.raises(blocks.BlockError):
+        blocks.read_table(good, 3)
+    with pytest.raises(blocks.BlockError):
+        blocks.read_table(tmp_path / "missing.txt", 2)
+
+
+def test_noise_total_parse():
+    assert blocks.noise_total("onoise_total = 9.8e-05\n", "deck") == pytest.approx(9.8e-5)
+    with pytest.raises(blocks.BlockError):
+        blocks.noise_total("nothing\n", "deck")
+
+
+def test_corner_round_trip(tmp_path):
+    model = corner()
+    model.save(tmp_path / "corner.json")
+    again = Corner.load(tmp_path / "corner.json")
+    assert again.start_table == model.start_table
+    assert again.switch_tables().drop("out", 5e-3) == pytest.approx(10e-3)
+    assert again.zcs_threshold("sto", 1.1) == 0.0
