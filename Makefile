@@ -19,7 +19,7 @@ CROSSING_BENCHES := power_stage drivers cmp_out cmp_zcs cmp_zcs_range divider on
 
 export PDK_ROOT FLOW_HOME
 
-.PHONY: all layout pictures test converter signoff check stuck-hi crossings clean
+.PHONY: all layout pictures model-pictures test converter signoff check stuck-hi crossings clean
 
 all: $(BUILD)/ctrl.cdl $(BUILD)/ctrl_cosim.vvp $(MERGED)
 
@@ -54,6 +54,11 @@ $(BUILD)/ctrl.cdl: $(BUILD)/ctrl.v flow/write_cdl.tcl
 $(BUILD)/ctrl_cosim.vvp: $(RTL) benches/ctrl_cosim.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ benches/ctrl_cosim.sv $(RTL)
+
+# model curves for the documents, from the model testbench at typical
+model-pictures: all
+	signoff sim signoff/osstegdrive.toml model --corner tt
+	$(PYTHON) doc/plot_model.py build/signoff/osstegdrive.sim.model/spec/model/tt/parameters.json doc
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -172,17 +172,19 @@ def main():
         figures[f"start_{tag}_fwd_mA"] = current * 1e3
         figures[f"start_{tag}_fwd_pct"] = 100 * share
         figures[f"start_{tag}_fwd_frame"] = index
-        figures[f"start_{tag}_lx_V"] = lx_estimate
-        figures[f"start_{tag}_lx_clamped_V"] = lx_clamped
+        figures[f"start_{tag}_lx_cap_V"] = lx_estimate
+        figures[f"start_{tag}_lx_V"] = lx_clamped
         current, share, _ = extremes["reverse"]
         figures[f"start_{tag}_rev_mA"] = current * 1e3
         figures[f"start_{tag}_rev_pct"] = 100 * share
         figures[f"start_{tag}_peak_mA"] = start.i_peak[0] * 1e3
         figures[f"start_{tag}_vout_max_V"] = max(start.v_out_high)
-        figures[f"start_{tag}_vin_frames"] = frames.settling_frame(start.v_in, settled.v_in, VIN_BAND)
+        figures[f"start_{tag}_vin_frames"] = frames.settling_frame(start.v_in_mean, settled.v_in,
+                                                                       VIN_BAND)
     figures["start_fwd_pct"] = max(figures[f"start_{tag}_fwd_pct"] for tag in ("0v8", "1v0", "1v4"))
     figures["start_vout_max_V"] = max(figures[f"start_{tag}_vout_max_V"]
                                       for tag in ("0v8", "1v0", "1v4"))
+    figures["start_lx_V"] = max(figures[f"start_{tag}_lx_V"] for tag in ("0v8", "1v0", "1v4"))
     figures["bench_cpu_s"] = time.process_time() - started + spice.children_cpu()
 
     for name, value in figures.items():

@@ -456,6 +456,9 @@ def drivers_run(setup, v_sto, t_n, t_p_out, t_p_sto, strobe_delay, c_lx, rail=No
 # ---------------------------------------------------------------------------
 # Rail comparator with the divider: threshold, energy, noise
 # ---------------------------------------------------------------------------
+RAIL_SEARCH = (1.3, 1.7)        # V, rail range of the threshold search
+
+
 def cmp_out_deck(netlist, header, rail, parts):
     kit = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_1"]
     lines = [
@@ -479,10 +482,10 @@ def cmp_out_deck(netlist, header, rail, parts):
         ".option reltol=1e-4 method=gear",
         *control([
             "save v(hi) i(vdd) i(vrail)",
-            "let low = 1.44",
-            "let high = 1.56",
+            f"let low = {RAIL_SEARCH[0]}",
+            f"let high = {RAIL_SEARCH[1]}",
             "let step = 0",
-            "while step < 13",
+            "while step < 14",
             "  let middle = 0.5*(low + high)",
             "  alter vrail dc = $&middle",
             "  tran 5n 16u 0 100n",
@@ -555,7 +558,7 @@ def cmp_out_run(setup, rail=None):
     folder = setup.folder / "cmp_out"
     log, _ = spice.run(cmp_out_deck(setup.netlist, setup.corner(), rail, parts), folder, "cmp_out")
     values = printed(log, ["threshold", "q_cmp", "q_div", "i_cmp", "i_div"], "cmp_out")
-    if not 1.441 < values["threshold"] < 1.559:
+    if not RAIL_SEARCH[0] + 1e-3 < values["threshold"] < RAIL_SEARCH[1] - 1e-3:
         raise BlockError(f"cmp_out: threshold {values['threshold']} V at the search's edge")
     idle_time = parts.frame - 40e-6
     energy_cmp = -rail * (values["q_cmp"] + values["i_cmp"] * idle_time)

@@ -180,12 +180,15 @@ rebuilds them when a layout changes.
 
 ## 5. Converter testbench
 
-benches/converter.py runs at each corner and storage voltage. It trims NCODE
-from one-shot runs at 27 C and 1.5 V, computes the steady-state model's
-equilibrium (model/steady.py), confirms each path's code with two-frame
-transistor runs, then runs the whole IP for eight packets from that state and
-measures the figures with benches/measure.py. The drawn blocks must reach it
-extracted from their layouts, or it stops with an error.
+benches/converter.py runs at each corner and storage voltage. It makes the
+model's block runs in its own folder, which trim NCODE at 27 C and 1.5 V,
+computes the model's steady state, confirms each path's code with two-frame
+transistor runs, then runs the whole IP for eight packets from the model's
+state at the confirmed codes and measures the figures with benches/measure.py.
+The input starts where its sawtooth stands at that point of the frame. The
+drawn blocks must reach it extracted from their layouts, or it stops with an
+error. model_err_pts compares the model's efficiency, at this bench's own
+logic power, with eff_pct.
 
 The controller is co-simulated from its RTL through ngspice's d_cosim with
 Icarus Verilog, behind kit buffer cells, and its supply power comes from a
@@ -204,6 +207,17 @@ faster on the converter and a third faster on the gate netlist.
 Net power is corrected for the energy that the input capacitor gives up or
 takes during the run, at the run's own efficiency, so that a start away from
 the true equilibrium does not count as harvest.
+
+The converter model (model/) takes every parameter from block runs that its
+own code makes at the bench's corner: switch drops and the well diode against
+current, LX capacitance and leakage from the power stage, gate-drive energy,
+driver delays and the LX coupling at turn-off from the drivers with the power
+stage, the one-shot's NMOS, PMOS and START tables, STROBE delay and energy,
+both comparators' thresholds, energies and .noise estimates, and the logic's
+supply power from its gate netlist. benches/model.py is the command bench
+that prints its figures, among them the stretch row's eff300_pct, the long
+harvest records and the start from reset. The model and its results are
+described in the design note Converter model.
 
 ## 6. Design notes
 
@@ -238,7 +252,7 @@ the set path bring it to 2.45 ns against the 3 ns budget.
 ## 7. Open items
 
 signoff/pending lists every row that is not met and every part that is not
-built yet, with its reason. The full model, the controller's own testbench and
-flow, the start from reset, the datasheet, the logic fault and the second
-circuit fault are still to come. Antenna rules, wire resistance and LEF views
+built yet, with its reason. The controller's own testbench and flow, a start
+sequence that passes the start from reset, the datasheet and the logic fault
+are still to come. Antenna rules, wire resistance and LEF views
 of the drawn blocks are not checked.
