@@ -1,0 +1,201 @@
+.. ---------------------------------------------------------------------------
+.. model.rst  Converter model: equations, parameters and records
+.. ---------------------------------------------------------------------------
+
+===============
+Converter model
+===============
+
+1. Design
+=========
+
+The converter model (package model/) computes each packet of the converter
+from its equations, with every parameter taken from block runs that its own
+code makes at the corner of the testbench that calls it. The runs include
+the corner's model header and the listed cells, extracted where they are
+drawn, and run ngspice on one thread. The parts outside the IP (generator,
+inductor, capacitors, frame rate and load) are held in one dataclass,
+Outside. The model bench (benches/model.py) prints its figures, and the
+converter bench makes the same block runs in its own folder to start its
+transistor runs and to compare the model's efficiency with its own.
+
+The block runs and what each gives the model are listed below.
+
+========================  =========================================================
+Block run                 Parameters
+========================  =========================================================
+oneshot, 27 C, 1.5 V      NCODE trim nearest the matched on-time
+oneshot, corner           tN at the trim, the PMOS code table (superposed from one
+                          run per bit), the START table at codes 0, 1, 2, 4, 8, 16
+                          and 31, the PON to STROBE delay, energy a frame
+power_stage               drop of MN, MPO and MPS against current (MPS at storage
+                          0.8 to 1.4 V), the PMOS well diode, leakage between
+                          packets, LX capacitance from a 1 V/ns ramp
+drivers with power_stage  gate-drive energy a packet for each path, idle power,
+                          coil timing beyond the NON and PON widths, PMOS turn-off
+                          delay, LX coupling at STROBE with no current
+cmp_out with divider      rail threshold (14-step search), energy a frame of the
+                          comparator and the divider, noise between the gates
+cmp_zcs                   threshold at LX for each path (storage at 0.8 and
+                          1.4 V), energy a frame, noise between the gates
+ctrl gate netlist         supply power from the cycles around FIRE and four
+                          counter cycles, scaled to a frame
+========================  =========================================================
+
+2. Packet equations
+===================
+
+A packet is integrated over current rather than time, because every switch
+is a drop against current from its block run. With R the coil and the three
+package pins in the path, the NMOS phase is dt = L di / (Vin - R i - V_MN(i))
+and its peak is where the running time reaches the NMOS on-time. As LX rises,
+the coil gives C_LX Vnode^2 / 2 to the LX capacitance. The PMOS phase is
+dt = L di / (Vnode - Vin + V_P(i) + R i), which runs through zero current into
+reverse if the PMOS on-time exceeds it. A PMOS whose reverse current pulls LX
+more than 0.3 V below its node is taken as pinched off, and its current then
+stays where it stopped. This is the self-commutation of the storage switch at
+0.8 V. Current left at turn-off lifts LX onto the PMOS well diode and flows
+into the rail, so a storage packet that ends early also charges the rail.
+
+The losses of one packet follow from the same integrals, as listed below.
+
+=========  ==============================================================
+Loss       Equation
+=========  ==============================================================
+coil       integral of R i^2 dt over both phases
+nmos       integral of V_MN(i) i dt
+pmos       integral of V_P(i) i dt
+diode      integral of V_well(i) i dt after a forward turn-off
+lx         C_LX ((Vend - Vin)^2 + Vin^2) / 2, damping and the next NMOS edge
+residual   L i_off^2 / 2 after a reverse turn-off
+mismatch   VOC^2 / 4 Rs less (VOC - Vin) Vin / Rs
+control    one-shot, comparators, divider, drivers, logic and leakage
+=========  ==============================================================
+
+The NMOS and PMOS conduction times are the one-shot's NON and PON widths plus
+the coil timing found in the drivers run. The input sags by Q / CIN during a
+packet and recovers towards VOC over the frame, so a packet flows at the
+input's mean over the frame.
+
+3. Search, comparators and noise
+================================
+
+The ZCS comparator answers UP when LX at STROBE lies above the node by more
+than its threshold at LX. LX moves by the coupling of the PMOS gate edge plus
+i t / C_LX, where t runs from the PMOS opening to STROBE, so UP is set for a
+turn-off current above (threshold - coupling) C_LX / t. The search settles on
+the lowest code that answers DOWN and then alternates with the code below, so
+a packet of each stands for the path in steady state. The rail sits at the
+threshold of the output comparator, which takes in the divider's ratio and
+the comparator's offset.
+
+Comparator noise is an estimate from .noise, because ngspice has no periodic
+noise analysis. It is the noise integrated between each comparator's two gates
+with the comparator idle: for cmp_out with the divider enabled and the
+reference through its 10 kOhm, for cmp_zcs with its reset switches closed, as
+they are just before they open. This is the sampled noise of the input
+networks. The noise of the StrongARM devices during evaluation is not
+included. The frame records draw both noises from a fixed seed.
+
+4. Results at typical
+=====================
+
+The model bench at typical (tt, 27 C) gave the figures below, with the
+generator at 600 mV behind 20 kOhm and a 1 uW load.
+
+===============================  ========  ========  ========
+Figure                           0.8 V     1.0 V     1.4 V
+===============================  ========  ========  ========
+input equilibrium (mV)           304.8     306.6     316.2
+packets to the rail (share)      0.30      0.29      0.27
+settled codes, rail and storage  16, 127   16, 40    17, 22
+net power (uW)                   3.59      4.09      4.19
+efficiency (%)                   79.8      90.8      93.2
+===============================  ========  ========  ========
+
+The storage code at 0.8 V stops at 127, because the storage switch commutates
+by itself and the comparator answers UP on every packet. The losses with
+storage at 1.0 V are listed below.
+
+===========  ========
+Loss         nW
+===========  ========
+pmos         164.2
+control      161.5
+coil         35.3
+nmos         32.2
+lx           19.7
+mismatch     2.2
+residual     1.9
+===========  ========
+
+The long records at typical gave the figures below.
+
+==================================================  ===================
+Record                                              Result
+==================================================  ===================
+1 s of frames, storage from 1.0 V, efficiency       92.3%
+1 s of frames, rail lowest and highest              1.4951, 1.5196 V
+storage from 0.8 to 1.4 V on 10 uF                  6,729 frames, 2.15 s
+load stepped from 1 uW to 3 uW and back, rail       1.4867 to 1.5195 V
+300 mV source, storage 1.0 V, load 0.25 uW          78.6%
+==================================================  ===================
+
+The 300 mV figure scales the load with the power available, so that the
+rail holds. There the rail code stops at 0, because the shortest PMOS on-time
+of 95 ns outlasts the coil's reset, and each rail packet ends with about
+0.7 mA of reverse current. The efficiency against source and storage voltage
+is plotted below (doc/plot_model.py, from the typical corner's parameters).
+
+.. image:: model_efficiency.png
+
+The converter bench at typical with storage at 1.0 V measured 90.63% on the
+extracted transistors against the model's 90.81%. The confirmed codes were 17
+and 39 against the model's 16 and 40.
+
+5. Start from reset
+===================
+
+Reset is held with the generator connected, so VIN starts at 600 mV and the
+rail at 1.495 V. After reset the controller loads INIT_OUT and INIT_STO equal
+to the codes settled for 300 mV and searches as usual, with tN at the trim.
+The model's record of the present controller at typical is listed below.
+
+====================================  ========  ========  ========
+Figure                                0.8 V     1.0 V     1.4 V
+====================================  ========  ========  ========
+first packet peak (mA)                18.3      18.3      18.3
+worst forward turn-off (mA)           10.37     10.37     10.16
+same, share of peak (%)               56.6      56.6      55.4
+worst reverse turn-off (mA)           -0.38     -0.75     -0.74
+LX at STROBE, capacitance alone (V)   5.69      5.69      5.61
+LX at STROBE, on the well diode (V)   2.20      2.20      2.20
+rail highest (V)                      1.564     1.574     1.571
+frames until VIN within 10 mV         18        17        20
+====================================  ========  ========  ========
+
+The worst forward turn-off is the first packet, which goes to the rail. LX
+then rises at i / C_LX with C_LX = 12.0 pF, for the 4.9 ns from the PMOS
+opening to STROBE, until the well diode holds it near 2.2 V. Both exceed the
+1.95 V that the blocks allow before STROBE. The storage packets that follow
+also end early, their current reaches the rail through the well diode, and
+the storage code climbs by one a packet for about ten frames. VIN falls from
+600 mV to within 10 mV of its equilibrium in 17 to 20 frames. The rail peaks
+at 1.564 to 1.574 V, above the specification's 1.56 V. At ss_cold and ff_hot
+the rail reached 1.570 and 1.581 V and LX 2.25 and 2.13 V.
+
+.. image:: model_start.png
+
+With START high the one-shot's NMOS on-time was 95.5 ns at code 0 and
+699 ns at code 31 at typical, 19.5 ns a code. The base is near 95 ns, not
+40 ns. At ss_cold the range was 122 to 911 ns and at ff_hot 73 to 523 ns.
+
+6. Limits of the model
+======================
+
+The model leaves out the dead-time conduction of the well diode, the
+capacitance of the ZCS attenuators on LX, and the charge that a reverse
+turn-off returns to the input. The rail and storage voltages are held for the
+length of a packet, and the rail load is resistive at the nominal rail. The
+pinch-off of a PMOS in reverse is a 0.3 V rule on its drop table, not a
+simulated turn-off.
