@@ -369,8 +369,8 @@ def main():
     log = []
     started = time.process_time()
 
-    # model parameters from the blocks at this corner; the logic's share
-    # comes from this bench's own gate-netlist run further down
+    # Model parameters from this corner's block runs. The logic's supply power
+    # comes from this bench's own gate-netlist run further down.
     setup = blocks.Setup(env["header"], env["netlist"], folder / "model", PARTS)
     corner = collect(setup, logic_power=0.0, log=lambda line: note(log, f"model: {line}"))
     ncode = corner.ncode
@@ -383,8 +383,8 @@ def main():
     code_out, out_ok = confirm_code(env, header, state, ncode, "out", state.code_out, vvp, log)
     code_sto, sto_ok = confirm_code(env, header, state, ncode, "sto", state.code_sto, vvp, log)
 
-    # eight packets, from the model's state at the codes confirmed; the input
-    # starts where its sawtooth is at the run's start, FIRST_FIRE before a packet
+    # Eight packets from the model's state at the confirmed codes. The input
+    # starts where its sawtooth stands FIRST_FIRE before a packet.
     settled = steady_state(corner, env["vsto"], codes={"out": code_out, "sto": code_sto})
     start = replace(settled, v_in=settled.v_in_after(PARTS, FRAME - FIRST_FIRE))
     stop = WINDOW_START + PACKETS * FRAME + 2e-6

@@ -256,3 +256,13 @@ def test_corner_round_trip(tmp_path):
     assert again.start_table == model.start_table
     assert again.switch_tables().drop("out", 5e-3) == pytest.approx(10e-3)
     assert again.zcs_threshold("sto", 1.1) == 0.0
+
+
+def test_logic_deck_refuses_an_unknown_port(tmp_path):
+    netlist = tmp_path / "ctrl.cdl"
+    netlist.write_text(".SUBCKT ctrl BIAS_EN CLK START VDD VSS\n.ENDS\n")
+    with pytest.raises(blocks.BlockError, match="START"):
+        blocks.logic_deck(netlist, "* header", 1.5, (40, 60))
+    netlist.write_text("* no subcircuit\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.logic_deck(netlist, "* header", 1.5, (40, 60))
