@@ -17,7 +17,7 @@ import spice                                        # noqa: E402
 from model import blocks                           # noqa: E402
 from model.corner import collect                    # noqa: E402
 from model.parts import Outside                     # noqa: E402
-from model.steady import steady_state               # noqa: E402
+from model.steady import CODE_MAX, steady_state     # noqa: E402
 
 PARTS = Outside()
 
@@ -379,9 +379,13 @@ def main():
     note(log, f"model: VIN {state.v_in * 1e3:.1f} mV, peak {state.i_peak * 1e3:.2f} mA, "
                f"codes {state.code_out}/{state.code_sto}, output share {state.share_out:.2f}")
 
-    # confirm each path's code on transistors
-    code_out, out_ok = confirm_code(env, header, state, ncode, "out", state.code_out, vvp, log)
-    code_sto, sto_ok = confirm_code(env, header, state, ncode, "sto", state.code_sto, vvp, log)
+    # Confirm each path's code on transistors. A model code at either end of
+    # the range is a path that the model sees commutate by itself, and there
+    # the search starts from the code that ends at zero current instead.
+    starts = {path: code if 0 < code < CODE_MAX else state.zero_code[path]
+              for path, code in (("out", state.code_out), ("sto", state.code_sto))}
+    code_out, out_ok = confirm_code(env, header, state, ncode, "out", starts["out"], vvp, log)
+    code_sto, sto_ok = confirm_code(env, header, state, ncode, "sto", starts["sto"], vvp, log)
 
     # Eight packets from the model's state at the confirmed codes. The input
     # starts where its sawtooth stands FIRST_FIRE before a packet.

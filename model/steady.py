@@ -23,6 +23,7 @@ class SteadyState:
     p_out:       float          # W into the rail pin
     p_sto:       float          # W into the storage pin
     p_ctrl:      float          # W from the rail for control, drivers, logic and leakage
+    zero_code:   dict = field(default_factory=dict)      # path: lowest code past zero current
     losses:      dict = field(default_factory=dict)      # W by cause
     i_off:       dict = field(default_factory=dict)      # path: worst A at turn-off
     share_off:   dict = field(default_factory=dict)      # path: worst share of peak
@@ -87,6 +88,25 @@ def settled_code(corner, path, v_in, v_out, v_sto, t_n=None):
             low = middle
         else:
             high = middle
+    return high
+
+
+def zero_current_code(corner, path, v_in, v_out, v_sto, t_n=None):
+    """Lowest code whose packet ends at or past zero current."""
+    def reverse(code):
+        return path_packet(corner, path, code, v_in, v_out, v_sto, t_n).i_off <= 0
+
+    if reverse(0):
+        return 0
+    if not reverse(CODE_MAX):
+        return CODE_MAX
+    low, high = 0, CODE_MAX
+    while high - low > 1:
+        middle = (low + high) // 2
+        if reverse(middle):
+            high = middle
+        else:
+            low = middle
     return high
 
 
@@ -168,6 +188,7 @@ def steady_state(corner, v_sto, parts=None, t_n=None, codes=None, iterations=5):
         code_out=codes["out"], code_sto=codes["sto"], p_source=p_source, p_out=p_out,
         p_sto=p_sto, p_ctrl=p_ctrl, losses=losses, charge_in=charge)
     for path in packets:
+        state.zero_code[path] = zero_current_code(corner, path, v_in, v_out, v_sto, t_n)
         worst = max(packets[path], key=lambda p: abs(p.i_off))
         state.i_off[path] = worst.i_off
         state.share_off[path] = abs(worst.i_off) / worst.i_peak

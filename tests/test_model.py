@@ -266,3 +266,12 @@ def test_logic_deck_refuses_an_unknown_port(tmp_path):
     netlist.write_text("* no subcircuit\n")
     with pytest.raises(blocks.BlockError):
         blocks.logic_deck(netlist, "* header", 1.5, (40, 60))
+
+
+def test_zero_current_code_lies_at_the_reset():
+    model = corner()
+    state = steady.steady_state(model, 1.0)
+    code = state.zero_code["out"]
+    before = steady.path_packet(model, "out", code - 1, state.v_in, 1.5, 1.0)
+    after = steady.path_packet(model, "out", code, state.v_in, 1.5, 1.0)
+    assert before.i_off > 0 >= after.i_off
