@@ -149,9 +149,20 @@ is plotted below (doc/plot_model.py, from the typical corner's parameters).
 
 .. image:: model_efficiency.png
 
-The converter bench at typical with storage at 1.0 V measured 90.63% on the
-extracted transistors against the model's 90.81%. The confirmed codes were 17
-and 39 against the model's 16 and 40.
+The converter bench at typical compares the model with the extracted
+transistors as listed below.
+
+=========  ============  ==========  ============  ================
+Storage    Transistors   Model       Difference    Confirmed codes
+=========  ============  ==========  ============  ================
+0.8 V      79.38%        79.88%      0.50 points   16, none
+1.0 V      90.63%        90.81%      0.17 points   17, 39
+=========  ============  ==========  ============  ================
+
+The model's codes were 16 and 40 at 1.0 V. At 0.8 V the model's storage
+search runs to code 127, while on transistors the codes from 127 down to 62
+all answered DOWN with 0.1 to 0.2 mA of reverse current, so the confirmation
+found no storage code there.
 
 5. Start from reset
 ===================
@@ -193,7 +204,10 @@ With START high the one-shot's NMOS on-time was 95.5 ns at code 0 and
 6. Limits of the model
 ======================
 
-The model leaves out the dead-time conduction of the well diode, the
+The LX coupling of the PMOS gate edge is measured with storage at 1.0 V and
+used at every storage voltage, which puts the storage path's UP decision at
+0.8 V on the wrong side of the pinched reverse current. The model leaves out
+the dead-time conduction of the well diode, the
 capacitance of the ZCS attenuators on LX, and the charge that a reverse
 turn-off returns to the input. The rail and storage voltages are held for the
 length of a packet, and the rail load is resistive at the nominal rail. The
