@@ -155,14 +155,17 @@ transistors as listed below.
 =========  ============  ==========  ============  ================
 Storage    Transistors   Model       Difference    Confirmed codes
 =========  ============  ==========  ============  ================
-0.8 V      79.38%        79.88%      0.50 points   16, none
+0.8 V      80.80%        79.78%      1.02 points   16, 43
 1.0 V      90.63%        90.81%      0.17 points   17, 39
+1.4 V      92.16%        93.01%      0.85 points   18, 22
 =========  ============  ==========  ============  ================
 
 The model's codes were 16 and 40 at 1.0 V. At 0.8 V the model's storage
 search runs to code 127, while on transistors the codes from 127 down to 62
-all answered DOWN with 0.1 to 0.2 mA of reverse current, so the confirmation
-found no storage code there.
+all answered DOWN with 0.1 to 0.2 mA of reverse current. The converter bench
+therefore starts its confirmation from the model's zero-current code where the
+model's code sits at either end of the range, and at 0.8 V that code, 43, is
+the one the transistors settled on.
 
 5. Start from reset
 ===================
