@@ -87,6 +87,8 @@ def main():
     figures["zcs_offset_out_mV"] = corner.zcs_out * 1e3
     for v_sto, value in corner.zcs_sto:
         figures[f"zcs_offset_sto_{v_sto:.1f}_mV".replace(".", "v")] = value * 1e3
+    figures["zcs_turn_off_out_mA"] = corner.zcs_current("out", 1.0) * 1e3
+    figures["zcs_turn_off_sto_mA"] = corner.zcs_current("sto", 1.0) * 1e3
     figures["zcs_coupling_out_mV"] = corner.coupling["out"] * 1e3
     figures["zcs_coupling_sto_mV"] = corner.coupling["sto"] * 1e3
     figures["noise_cmp_out_uV"] = corner.noise_rail_cmp * 1e6
