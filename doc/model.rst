@@ -167,6 +167,24 @@ therefore starts its confirmation from the model's zero-current code where the
 model's code sits at either end of the range, and at 0.8 V that code, 43, is
 the one the transistors settled on.
 
+The transistor runs start from the model's steady state at the confirmed
+codes, with the input placed on its sawtooth. The share of net power that the
+input capacitor gave up or took (pcin_uW) is listed below for the runs made.
+
+=========  =======  ===========  ============
+Corner     Storage  pcin (uW)    Model error
+=========  =======  ===========  ============
+tt         0.8 V    0.035        1.02 points
+tt         1.0 V    0.036        0.17 points
+tt         1.4 V    0.051        0.85 points
+ss_cold    0.8 V    0.034        1.64 points
+ss_cold    1.4 V    0.055        0.77 points
+ff_hot     0.8 V    0.050        0.23 points
+ff_hot     1.4 V    0.049        1.04 points
+=========  =======  ===========  ============
+
+ss_cold and ff_hot at 1.0 V were not run.
+
 5. Start from reset
 ===================
 
