@@ -168,8 +168,8 @@ model's code sits at either end of the range, and at 0.8 V that code, 43, is
 the one the transistors settled on.
 
 The transistor runs start from the model's steady state at the confirmed
-codes, with the input placed on its sawtooth. The share of net power that the
-input capacitor gave up or took (pcin_uW) is listed below for the runs made.
+codes, with the input placed on its sawtooth. The power that the input
+capacitor gave up over each run (pcin_uW) is listed below for the runs made.
 
 =========  =======  ===========  ============
 Corner     Storage  pcin (uW)    Model error
