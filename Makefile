@@ -19,7 +19,7 @@ CROSSING_BENCHES := power_stage drivers cmp_out cmp_zcs cmp_zcs_range divider on
 
 export PDK_ROOT FLOW_HOME
 
-.PHONY: all layout pictures test converter logic flow signoff check stuck-hi crossings startup clean
+.PHONY: all layout pictures model-pictures test converter logic flow signoff check stuck-hi crossings startup clean
 
 all: $(BUILD)/ctrl.cdl $(BUILD)/ctrl_cosim.vvp $(MERGED)
 
@@ -62,6 +62,11 @@ logic:
 # controller through the stock OpenROAD flow, routed into build/flow
 flow:
 	flow/run.sh build/flow
+
+# model curves for the documents, from the model testbench at typical
+model-pictures: all
+	signoff sim signoff/osstegdrive.toml model --corner tt
+	$(PYTHON) doc/plot_model.py build/signoff/osstegdrive.sim.model/spec/model/tt/parameters.json doc
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -12,6 +12,9 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 import converter                                    # noqa: E402
 import measure                                      # noqa: E402
 import spice                                        # noqa: E402
+from model import blocks                           # noqa: E402
+from model.corner import collect                    # noqa: E402
+from model.steady import CODE_MAX, steady_state     # noqa: E402
 
 PARTS  = converter.PARTS
 FRAMES = 10
@@ -34,11 +37,9 @@ def main():
         sys.exit(f"startup: {vvp} is missing; run make first")
     started = time.process_time()
 
-    ncode, t_n = converter.trim(env)
+    ncode, init = settled_codes(env)
     header = spice.corner_header(env["header"])
-    init = settled_codes(env, header, ncode, t_n)
-    print(f"* trim NCODE {ncode}, tN {t_n * 1e9:.1f} ns at the corner, "
-          f"INIT codes {init[0]}/{init[1]}")
+    print(f"* trim NCODE {ncode}, INIT codes {init[0]}/{init[1]}")
 
     records = {}
     cpu_worst = 0.0
@@ -62,16 +63,17 @@ def main():
         print(f"{name} = {value:.6g}")
 
 
-def settled_codes(env, header, ncode, t_n):
-    """INIT codes as a chip team would set them: the model's settled codes
-    at this corner and storage voltage."""
-    weights = [0] + [1 << bit for bit in range(7)]
-    pmos = converter.superposed(converter.oneshot_table(
-        env, header, PARTS.v_rail, "pcode", weights, ncode, "pcode_bits"), 7)
-    drop = converter.DROP_SCALE / (env["vsto"] - converter.DROP_KNEE)
-    state = converter.steady_state(env["vsto"], t_n, PARTS.p_load + converter.P_CTRL_ESTIMATE,
-                                   pmos, drop, PARTS)
-    return state.code_out, state.code_sto
+def settled_codes(env):
+    """NCODE and the INIT codes as a chip team would set them: the model's
+    trim and settled codes at this corner and storage voltage. A code at
+    either end of the range is a path that the model sees commutate by
+    itself, and there the code that ends at zero current is taken."""
+    setup = blocks.Setup(env["header"], env["netlist"], env["folder"] / "model", PARTS)
+    corner = collect(setup, logic_power=0.0, log=lambda line: print(f"* model: {line}"))
+    state = steady_state(corner, env["vsto"])
+    codes = [code if 0 < code < CODE_MAX else state.zero_code[path]
+             for path, code in (("out", state.code_out), ("sto", state.code_sto))]
+    return corner.ncode, tuple(codes)
 
 
 def first_packets(env, header, ncode, init, vvp, case, rail):
