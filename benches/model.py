@@ -19,7 +19,7 @@ import spice                                        # noqa: E402
 from model import blocks, frames                    # noqa: E402
 from model.corner import collect                    # noqa: E402
 from model.parts import Outside                     # noqa: E402
-from model.steady import steady_state, with_source  # noqa: E402
+from model.steady import CODE_MAX, steady_state, with_source  # noqa: E402
 
 STORAGE          = [0.8, 1.0, 1.4]
 HARVEST_FRAMES   = 3125             # 1 s
@@ -61,6 +61,26 @@ def write_start(path, record):
                               str(record.code_sto[index]), f"{record.i_peak[index]:.6e}",
                               f"{record.i_off[index]:.6e}"]))
     Path(path).write_text("\n".join(rows) + "\n")
+
+
+def start_figures(figures, corner, record, settled, tag):
+    extremes = frames.turn_off_extremes(record)
+    current, share, index = extremes["forward"]
+    lx_estimate, lx_clamped = frames.lx_before_strobe(corner, record, index)
+    figures[f"start_{tag}_fwd_mA"] = current * 1e3
+    figures[f"start_{tag}_fwd_pct"] = 100 * share
+    figures[f"start_{tag}_fwd_frame"] = index
+    figures[f"start_{tag}_lx_cap_V"] = lx_estimate
+    figures[f"start_{tag}_lx_V"] = lx_clamped
+    current, share, _ = extremes["reverse"]
+    figures[f"start_{tag}_rev_mA"] = current * 1e3
+    figures[f"start_{tag}_rev_pct"] = 100 * share
+    figures[f"start_{tag}_peak_mA"] = max(record.i_peak[:10]) * 1e3
+    figures[f"start_{tag}_vout_max_V"] = max(record.v_out_high)
+    figures[f"start_{tag}_vin_frames"] = frames.settling_frame(record.v_in_mean, settled.v_in,
+                                                               VIN_BAND)
+    still = [index for index, count in enumerate(record.starting) if count]
+    figures[f"start_{tag}_frames"] = still[-1] + 1 if still else 0
 
 
 def main():
@@ -160,33 +180,33 @@ def main():
     figures["step_vout_max_V"] = max(steps.v_out_high)
 
     # ---------------------------------------------------------------------------
-    # Start from reset with today's controller
+    # Start from reset, COLD high, and a warm start at the INIT codes
     # ---------------------------------------------------------------------------
+    # The INIT codes are the settled ones, as a chip team would set them; a
+    # code at either end of the range is a path that commutates by itself,
+    # and there the code that ends at zero current is taken.
+    tags = []
     for v_sto in STORAGE:
-        tag = f"{v_sto:.1f}".replace(".", "v")
         settled = steady_state(corner, v_sto)
-        controller = frames.TodayController(corner, settled.code_out, settled.code_sto)
-        start = frames.run_frames(corner, controller, START_FRAMES, START_VIN, START_RAIL, v_sto)
-        write_start(setup.folder / f"start_{tag}.csv", start)
-        extremes = frames.turn_off_extremes(start)
-        current, share, index = extremes["forward"]
-        lx_estimate, lx_clamped = frames.lx_before_strobe(corner, start, index)
-        figures[f"start_{tag}_fwd_mA"] = current * 1e3
-        figures[f"start_{tag}_fwd_pct"] = 100 * share
-        figures[f"start_{tag}_fwd_frame"] = index
-        figures[f"start_{tag}_lx_cap_V"] = lx_estimate
-        figures[f"start_{tag}_lx_V"] = lx_clamped
-        current, share, _ = extremes["reverse"]
-        figures[f"start_{tag}_rev_mA"] = current * 1e3
-        figures[f"start_{tag}_rev_pct"] = 100 * share
-        figures[f"start_{tag}_peak_mA"] = start.i_peak[0] * 1e3
-        figures[f"start_{tag}_vout_max_V"] = max(start.v_out_high)
-        figures[f"start_{tag}_vin_frames"] = frames.settling_frame(start.v_in_mean, settled.v_in,
-                                                                       VIN_BAND)
-    figures["start_fwd_pct"] = max(figures[f"start_{tag}_fwd_pct"] for tag in ("0v8", "1v0", "1v4"))
-    figures["start_vout_max_V"] = max(figures[f"start_{tag}_vout_max_V"]
-                                      for tag in ("0v8", "1v0", "1v4"))
-    figures["start_lx_V"] = max(figures[f"start_{tag}_lx_V"] for tag in ("0v8", "1v0", "1v4"))
+        init = {path: code if 0 < code < CODE_MAX else settled.zero_code[path]
+                for path, code in (("out", settled.code_out), ("sto", settled.code_sto))}
+        for mode in ("cold", "warm"):
+            tag = f"{mode}_{v_sto:.1f}".replace(".", "v")
+            if mode == "cold":
+                controller = frames.StartController(corner, init["sto"])
+            else:
+                controller = frames.TodayController(corner, init["out"], init["sto"])
+            start = frames.run_frames(corner, controller, START_FRAMES, START_VIN, START_RAIL,
+                                      v_sto)
+            write_start(setup.folder / f"start_{tag}.csv", start)
+            start_figures(figures, corner, start, settled, tag)
+        tags.append(f"cold_{v_sto:.1f}".replace(".", "v"))
+
+    figures["start_fwd_pct"] = max(figures[f"start_{tag}_fwd_pct"] for tag in tags)
+    figures["start_fwd_mA"] = max(figures[f"start_{tag}_fwd_mA"] for tag in tags)
+    figures["start_vout_max_V"] = max(figures[f"start_{tag}_vout_max_V"] for tag in tags)
+    figures["start_lx_V"] = max(figures[f"start_{tag}_lx_V"] for tag in tags)
+    figures["start_frames"] = max(figures[f"start_{tag}_frames"] for tag in tags)
     figures["bench_cpu_s"] = time.process_time() - started + spice.children_cpu()
 
     for name, value in figures.items():

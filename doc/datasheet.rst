@@ -211,7 +211,7 @@ state and storage at 0.8 to 1.4 V. The conditions below bound it further.
 8.1 Efficiency
 --------------
 
-.. image:: efficiency.png
+.. image:: model_efficiency.png
 
 8.2 One packet
 --------------
@@ -221,7 +221,7 @@ state and storage at 0.8 to 1.4 V. The conditions below bound it further.
 8.3 Start from reset
 --------------------
 
-.. image:: startup.png
+.. image:: model_start.png
 
 8.4 Layout
 ----------

@@ -21,12 +21,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model import frames                            # noqa: E402
 from model.corner import Corner                     # noqa: E402
-from model.steady import steady_state, with_source  # noqa: E402
+from model.steady import CODE_MAX, steady_state, with_source  # noqa: E402
 
 SOURCES      = np.linspace(0.2, 0.8, 13)
 STORAGES     = np.linspace(0.8, 1.4, 13)
 STORAGE_SET  = [0.8, 1.0, 1.4]
-START_FRAMES = 120
+START_FRAMES = 250
 SIZE         = (7.0, 3.2)
 
 
@@ -54,7 +54,8 @@ def start(corner, folder):
     figure, axes = plt.subplots(3, 1, figsize=(SIZE[0], 5.0), sharex=True)
     for v_sto in STORAGE_SET:
         settled = steady_state(corner, v_sto)
-        controller = frames.TodayController(corner, settled.code_out, settled.code_sto)
+        init_sto = settled.code_sto if 0 < settled.code_sto < CODE_MAX else settled.zero_code["sto"]
+        controller = frames.StartController(corner, init_sto)
         record = frames.run_frames(corner, controller, START_FRAMES, 0.600, 1.495, v_sto)
         count = np.arange(len(record.v_in))
         axes[0].plot(count, record.array("v_in_mean") * 1e3, label=f"storage {v_sto:.1f} V")

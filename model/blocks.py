@@ -696,7 +696,7 @@ ACTIVE_CYCLES = (-2.25, 1.75)   # from cycle 30 fall, a quarter after the edges
 IDLE_CYCLES   = 4               # plain counter cycles that follow
 
 
-def logic_deck(netlist_path, header, rail, codes):
+def logic_deck(netlist_path, header, rail, codes, ncode=13):
     text = Path(netlist_path).read_text()
     match = re.search(r"^\.SUBCKT\s+ctrl\s+(.*\n(?:\+.*\n)*)", text, re.M | re.I)
     if not match:
@@ -707,7 +707,11 @@ def logic_deck(netlist_path, header, rail, codes):
         inputs[f"INIT_OUT[{index}]"] = "vdd" if bit else "0"
     for index, bit in enumerate(bits(codes[1], 7)):
         inputs[f"INIT_STO[{index}]"] = "vdd" if bit else "0"
-    outputs = {"BIAS_EN", "CMP_CLK", "DIV_EN", "FIRE", "SEL", "ZRST"} | {f"PCODE[{i}]" for i in range(7)}
+    for index, bit in enumerate(bits(ncode, 5)):
+        inputs[f"NCODE[{index}]"] = "vdd" if bit else "0"
+    inputs["COLD"] = "0"
+    outputs = ({"BIAS_EN", "CMP_CLK", "DIV_EN", "FIRE", "SEL", "START", "ZRST"} |
+               {f"PCODE[{i}]" for i in range(7)} | {f"NSHOT[{i}]" for i in range(5)})
     nodes, loads = [], []
     for port in ports:
         if port in inputs:

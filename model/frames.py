@@ -32,6 +32,57 @@ class TodayController:
         self.codes[path] = min(CODE_MAX, max(0, self.codes[path] + step))
 
 
+class StartController(TodayController):
+    """The start mode after a reset with COLD high.
+
+    Each path starts from a short pair of on-times and lets them grow: UP
+    adds two PMOS codes, or takes a unit off the start length once the code
+    is at its top; no UP adds a unit to the start length, until the length
+    reaches the trimmed NMOS on-time and the path leaves the start mode.
+    Below BASE_UNITS the one-shot runs with START high and the binary
+    capacitors alone; from there the base capacitor stands for BASE_UNITS.
+    """
+
+    BASE_UNITS = 19
+    FIRST      = {"out": (8, 24)}       # start length, PMOS code
+
+    def __init__(self, corner, init_sto):
+        super().__init__(corner, self.FIRST["out"][1], init_sto // 2)
+        self.lengths = {"out": self.FIRST["out"][0], "sto": 0}
+        self.starting = {"out": True, "sto": True}
+        self.end = self.BASE_UNITS + corner.ncode
+
+        # The binary capacitors are the same in both modes, so the unit of
+        # the START table serves the trimmed side too.
+        table = corner.start_table
+        self.floor = table[0]
+        self.steps = [table[1 << bit] - table[0] for bit in range(5)]
+        self.unit = (table[16] - table[0]) / 16
+
+    def nmos_time(self, length):
+        if length < self.BASE_UNITS:
+            return self.floor + sum(step for bit, step in enumerate(self.steps) if length >> bit & 1)
+        return self.corner.t_n - (self.end - length) * self.unit
+
+    def plan(self, hi):
+        path = "sto" if hi else "out"
+        t_n = self.nmos_time(self.lengths[path]) if self.starting[path] else self.corner.t_n
+        t_p = self.corner.pmos_table[self.codes[path]] + self.corner.extra_p[path]
+        return path, t_n + self.corner.extra_n, t_p
+
+    def update(self, path, up):
+        if not self.starting[path]:
+            super().update(path, up)
+        elif up and self.codes[path] < CODE_MAX:
+            self.codes[path] = min(CODE_MAX, self.codes[path] + 2)
+        elif up:
+            self.lengths[path] = max(0, self.lengths[path] - 1)
+        elif self.lengths[path] >= self.end:
+            self.starting[path] = False
+        else:
+            self.lengths[path] += 1
+
+
 # ---------------------------------------------------------------------------
 # Records
 # ---------------------------------------------------------------------------
@@ -45,6 +96,7 @@ class Record:
     path:        list = field(default_factory=list)
     code_out:    list = field(default_factory=list)
     code_sto:    list = field(default_factory=list)
+    starting:    list = field(default_factory=list)     # paths still in the start mode
     i_peak:      list = field(default_factory=list)
     i_off:       list = field(default_factory=list)
     up:          list = field(default_factory=list)
@@ -85,8 +137,10 @@ def run_frames(corner, controller, frames, v_in, v_out, v_sto, load=None, seed=S
         path, t_n, t_p = controller.plan(hi)
         node = v_out if path == "out" else v_sto
         shot = packet_with_droop(v_in, node, v_out, t_n, t_p, path, switches, v_sto, parts)
+        # A PMOS that pinched off before it was opened leaves LX ringing down
+        # towards VIN by STROBE, which the comparator reads as a fall.
         sensed = shot.i_off + corner.zcs_noise_current(path) * random.standard_normal()
-        up = sensed > corner.zcs_current(path, v_sto)
+        up = sensed > corner.zcs_current(path, v_sto) and not shot.pinched
         controller.update(path, up)
 
         record.v_in.append(v_in)
@@ -94,6 +148,7 @@ def run_frames(corner, controller, frames, v_in, v_out, v_sto, load=None, seed=S
         record.path.append(path)
         record.code_out.append(controller.codes["out"])
         record.code_sto.append(controller.codes["sto"])
+        record.starting.append(sum(getattr(controller, "starting", {}).values()))
         record.i_peak.append(shot.i_peak)
         record.i_off.append(shot.i_off)
         record.up.append(up)

@@ -66,6 +66,7 @@ class Packet:
     energy_node:   float        # J into the node served, PMOS phase
     energy_rail:   float        # J into the rail through the well diode after turn-off
     losses:        dict = field(default_factory=dict)
+    pinched:       bool = False     # the PMOS stopped carrying before it was opened
 
     @property
     def energy_delivered(self):
@@ -107,7 +108,8 @@ def discharge_phase(v_in, v_node, i_start, t_p, path, switches, v_sto, parts=Out
     """PMOS on for t_p: L di/dt = -(Vnode - Vin + V_P(i) + R i), through zero if t_p runs on.
 
     Returns the current at turn-off, the time to zero current, the charge
-    drawn and the node energy and losses up to turn-off.
+    drawn, the node energy and losses up to turn-off, and whether the switch
+    pinched off before it was opened.
     """
     resistance = parts.r_coil + 3 * parts.r_pin
     current = np.linspace(i_start, -i_start, GRID)
@@ -121,8 +123,10 @@ def discharge_phase(v_in, v_node, i_start, t_p, path, switches, v_sto, parts=Out
     if not carried[0] or not np.all(carried[current >= 0]):
         raise ValueError(f"the {path} switch cannot reset the inductor into {v_node} V")
     last = np.argmin(carried) if not np.all(carried) else len(current)
+    cut = last < len(current)
     current, across = current[:last], across[:last]
     time = _cumulative(parts.inductance / across, -current)
+    pinched = bool(cut and t_p >= time[-1])
     t_zero = float(np.interp(0.0, -current, time))
     i_off = float(np.interp(t_p, time, current)) if t_p < time[-1] else float(current[-1])
     inside = current >= i_off
@@ -131,7 +135,7 @@ def discharge_phase(v_in, v_node, i_start, t_p, path, switches, v_sto, parts=Out
     charge = -_cumulative(grid * dt, grid)[-1]
     loss_coil = -_cumulative(resistance * grid ** 2 * dt, grid)[-1]
     loss_switch = -_cumulative(switches.drop(path, grid, v_sto) * grid * dt, grid)[-1]
-    return i_off, t_zero, charge, v_node * charge, loss_coil, loss_switch
+    return i_off, t_zero, charge, v_node * charge, loss_coil, loss_switch, pinched
 
 
 def diode_phase(v_in, v_rail, i_off, switches, parts=Outside()):
@@ -158,7 +162,7 @@ def packet(v_in, v_node, v_rail, t_n, t_p, path, switches, v_sto=None, parts=Out
     stored = parts.inductance * peak ** 2 / 2
     lift = c_lx * v_node ** 2 / 2
     i_start = np.sqrt(max(stored - lift, 0.0) * 2 / parts.inductance)
-    i_off, t_zero, charge_p, energy_node, coil_p, loss_p = discharge_phase(
+    i_off, t_zero, charge_p, energy_node, coil_p, loss_p, pinched = discharge_phase(
         v_in, v_node, i_start, t_p, path, switches, v_sto, parts)
     charge_d, energy_rail, loss_diode = diode_phase(v_in, v_rail, i_off, switches, parts)
 
@@ -174,7 +178,7 @@ def packet(v_in, v_node, v_rail, t_n, t_p, path, switches, v_sto=None, parts=Out
         "residual": parts.inductance * i_off ** 2 / 2 if i_off < 0 else 0.0,
     }
     return Packet(path, v_in, v_node, peak, i_off, t_zero, charge_in, v_in * charge_in,
-                  energy_node, energy_rail, losses)
+                  energy_node, energy_rail, losses, pinched)
 
 
 def packet_with_droop(v_in, v_node, v_rail, t_n, t_p, path, switches, v_sto=None, parts=Outside()):

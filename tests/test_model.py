@@ -138,6 +138,10 @@ def test_pinched_reverse_current_stays():
     tables = switches(mps=drop)
     shot = packet.packet(0.3, 0.8, 1.5, 713e-9, 5e-6, "sto", tables, v_sto=0.8, parts=IDEAL)
     assert -1.3e-3 < shot.i_off <= -0.9e-3
+    assert shot.pinched
+    opened = packet.packet(0.3, 0.8, 1.5, 713e-9, shot.t_zero, "sto", tables, v_sto=0.8,
+                           parts=IDEAL)
+    assert not opened.pinched
 
 
 # ---------------------------------------------------------------------------
@@ -192,6 +196,45 @@ def test_controller_steps_and_saturates():
     assert controller.codes == {"out": 126, "sto": 1}
     assert controller.plan(True)[0] == "sto"
     assert controller.plan(False)[2] == pytest.approx(100e-9 + 5e-9 * 126)
+
+
+def start_corner():
+    # START table of 20 ns a unit from 100 ns; trimmed tN = 100 + 20 (19 + 13) ns
+    table = {code: 100e-9 + 20e-9 * code for code in (0, 1, 2, 4, 8, 16, 31)}
+    return corner(start_table=table, t_n=100e-9 + 20e-9 * 32)
+
+
+def test_start_controller_first_pairs_and_lengths():
+    controller = frames.StartController(start_corner(), init_sto=41)
+    assert controller.codes == {"out": 24, "sto": 20}
+    assert controller.lengths == {"out": 8, "sto": 0}
+    assert controller.nmos_time(0) == pytest.approx(100e-9)
+    assert controller.nmos_time(13) == pytest.approx(360e-9)
+    assert controller.nmos_time(25) == pytest.approx(740e-9 - 7 * 20e-9)
+    path, t_n, t_p = controller.plan(False)
+    assert (path, t_n, t_p) == ("out", pytest.approx(260e-9), pytest.approx(220e-9))
+
+
+def test_start_controller_grows_both_ways_and_hands_over():
+    controller = frames.StartController(start_corner(), init_sto=0)
+    controller.update("sto", True)
+    assert controller.codes["sto"] == 2 and controller.lengths["sto"] == 0
+    controller.update("sto", False)
+    assert controller.lengths["sto"] == 1
+    controller.codes["sto"] = 126
+    controller.update("sto", True)
+    assert controller.codes["sto"] == 127
+    controller.update("sto", True)
+    assert controller.lengths["sto"] == 0
+    controller.update("sto", True)
+    assert controller.lengths["sto"] == 0
+
+    controller.lengths["out"] = controller.end
+    controller.update("out", False)
+    assert not controller.starting["out"] and controller.starting["sto"]
+    assert controller.plan(False)[1] == pytest.approx(740e-9)
+    controller.update("out", False)
+    assert controller.codes["out"] == 23
 
 
 def test_settling_frame_both_ways():
@@ -260,8 +303,8 @@ def test_corner_round_trip(tmp_path):
 
 def test_logic_deck_refuses_an_unknown_port(tmp_path):
     netlist = tmp_path / "ctrl.cdl"
-    netlist.write_text(".SUBCKT ctrl BIAS_EN CLK START VDD VSS\n.ENDS\n")
-    with pytest.raises(blocks.BlockError, match="START"):
+    netlist.write_text(".SUBCKT ctrl BIAS_EN CLK SCAN_EN VDD VSS\n.ENDS\n")
+    with pytest.raises(blocks.BlockError, match="SCAN_EN"):
         blocks.logic_deck(netlist, "* header", 1.5, (40, 60))
     netlist.write_text("* no subcircuit\n")
     with pytest.raises(blocks.BlockError):
