@@ -100,8 +100,12 @@ included. The frame records draw both noises from a fixed seed.
 4. Results at typical
 =====================
 
-The model bench at typical (tt, 27 C) gave the figures below, with the
-generator at 600 mV behind 20 kOhm and a 1 uW load.
+The figures of this section come from `signoff sim` runs of the model and
+converter benches at typical (tt, 27 C) at commit 9de0c19, the converter on
+the extracted power_stage, drivers and cmp_zcs with the other blocks as
+schematics. The figures of the CI run are in the README. The model bench gave
+the figures below, with the generator at 600 mV behind 20 kOhm and a 1 uW
+load.
 
 ===============================  ========  ========  ========
 Figure                           0.8 V     1.0 V     1.4 V
@@ -189,38 +193,44 @@ ss_cold and ff_hot at 1.0 V were not run.
 ===================
 
 Reset is held with the generator connected, so VIN starts at 600 mV and the
-rail at 1.495 V. After reset the controller loads INIT_OUT and INIT_STO equal
-to the codes settled for 300 mV and searches as usual, with tN at the trim.
-The model's record of the present controller at typical is listed below.
+rail at 1.495 V. The INIT codes are the codes settled for 300 mV at that
+corner and storage voltage (the zero-current code where the settled code sits
+at the end of the range). With COLD high the controller runs its start mode
+(osstegdrive start from reset, section 3), which the model follows with the
+one-shot's START table from its own block run. With COLD low it loads the
+INIT codes and searches as usual with tN at the trim. The model bench at
+typical at commit 4df9510 gave the figures below.
 
-====================================  ========  ========  ========
-Figure                                0.8 V     1.0 V     1.4 V
-====================================  ========  ========  ========
-first packet peak (mA)                18.3      18.3      18.3
-worst forward turn-off (mA)           10.37     10.37     10.16
-same, share of peak (%)               56.6      56.6      55.4
-worst reverse turn-off (mA)           -0.38     -0.75     -0.74
-LX at STROBE, capacitance alone (V)   5.69      5.69      5.61
-LX at STROBE, on the well diode (V)   2.20      2.20      2.20
-rail highest (V)                      1.564     1.574     1.571
-frames until VIN within 10 mV         18        17        20
-====================================  ========  ========  ========
+====================================  ========  ========  ========  ========
+Figure                                0.8 V     1.0 V     1.4 V     COLD low
+====================================  ========  ========  ========  ========
+worst forward turn-off (mA)           0.17      0.16      0.23      10.37
+same, share of peak (%)               3.0       1.6       2.3       56.6
+worst reverse turn-off (mA)           -2.43     -2.47     -2.80     -0.75
+LX at STROBE, estimate (V)            0.94      1.56      1.60      2.20
+rail highest (V)                      1.523     1.520     1.520     1.574
+frames until both paths left start    84        82        80
+frames until VIN within 10 mV         82        80        77        16
+====================================  ========  ========  ========  ========
 
-The worst forward turn-off is the first packet, which goes to the rail. LX
-then rises at i / C_LX with C_LX = 12.0 pF, for the 4.9 ns from the PMOS
-opening to STROBE, until the well diode holds it near 2.2 V. Both exceed the
-1.95 V that the blocks allow before STROBE. The storage packets that follow
-also end early, their current reaches the rail through the well diode, and
-the storage code climbs by one a packet for about ten frames. VIN falls from
-600 mV to within 10 mV of its equilibrium in 17 to 20 frames. The rail peaks
-at 1.564 to 1.574 V, above the specification's 1.56 V. At ss_cold and ff_hot
-the rail reached 1.570 and 1.581 V and LX 2.25 and 2.13 V.
+The last column is the worst of the three storage voltages with COLD low. Its
+first packet peaks at 18.3 mA and goes to the rail, whose PMOS opens on
+10.4 mA. LX then rises at i / C_LX with C_LX = 12.0 pF for the 4.9 ns from the
+PMOS opening to STROBE until the well diode holds it near 2.2 V, and the
+rail peaks above the specification's 1.56 V. With COLD high the worst reverse
+current comes from the rail path's first pair, matched to a 1.3 V rail, and
+the start takes about 80 frames (26 ms).
 
 .. image:: model_start.png
 
 With START high the one-shot's NMOS on-time was 95.5 ns at code 0 and
-699 ns at code 31 at typical, 19.5 ns a code. The base is near 95 ns, not
-40 ns. At ss_cold the range was 122 to 911 ns and at ff_hot 73 to 523 ns.
+699 ns at code 31 at typical, 19.5 ns a code.
+
+The storage switch at 0.8 V pinches off in reverse. A PMOS that stopped
+carrying before it was opened leaves LX ringing down towards VIN by STROBE,
+and the model reads that packet as a fall, as the transistors do. Without
+that rule the storage path's start at 0.8 V stalled with its code at 127, its
+start length at 0 and VIN near 550 mV.
 
 6. Limits of the model
 ======================
