@@ -105,8 +105,8 @@ The table below was made by the clean-clone CI run of commit 352e468 (.ci/run, 2
 
 The project needs `signoff`, the sign-off command installed on this machine,
 besides ngspice, Yosys, OpenROAD with its flow scripts (ORFS) at $FLOW_HOME,
-Icarus Verilog, Magic, Netgen, KLayout and Python 3 with NumPy, pytest and the
-klayout module. Only a last line of
+Icarus Verilog, Magic, Netgen, KLayout and Python 3 with NumPy, pytest, the
+klayout module and Matplotlib (for the curves in doc/). Only a last line of
 SIGNOFF PASS from `signoff` is signed off.
 
 On a fresh machine, this runs the converter at typical for the three storage
@@ -127,11 +127,15 @@ make check
 clean-clone run of `.ci/run`, on commit 352e468, took 1,311 s (21.9 minutes)
 on 8 cores and ended SIGNOFF OPEN, with only the pending rows open.
 
-Two targets run outside CI. `make crossings` runs each block's testbench at the
-five crossings of the specification's ranges that the locked corners leave out
-and writes doc/crossings.rst. Its last run, at commit 2e129cb, met every row of
-every block there, the drawn blocks extracted. `make pictures` renders the
-layouts into doc/.
+Several targets run outside CI. `make crossings` runs each block's testbench
+at the five crossings of the specification's ranges that the locked corners
+leave out and writes doc/crossings.rst. Its last run, at commit 2e129cb, met
+every row of every block there, the drawn blocks extracted. `make startup`
+runs the converter from reset with the input at 600 mV for ten frames at
+each storage voltage (CORNER=tt by default), with the rows of
+benches/startup.toml, and its runs are recorded in doc/startup.rst.
+`make pictures` renders the layouts into doc/, and `make model-pictures` the
+model's curves.
 
 ## 4. Layout
 
