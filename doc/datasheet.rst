@@ -119,8 +119,10 @@ removes its base capacitor) and a short PMOS code, and lets both grow,
 steered by its own ZCS decisions, until the NMOS on-time reaches the trimmed
 one. VIN then falls from 600 mV as fast as the packets grow. The rail path
 starts with a pair matched to 600 mV into a 1.3 V rail, the storage path at
-half of INIT_STO. The start takes 50 to 130 frames. The osstegdrive start
-from reset document gives the sequence and its review.
+half of INIT_STO. In the model the start took 57 frames at ss_cold, 84 at tt
+and 128 at ff_hot (18 to 41 ms), until both paths had left the start mode.
+The osstegdrive start from reset document gives the sequence, its review and
+the transistor runs of the first packets.
 
 4. Choice of the 1.5 V rail
 ===========================
