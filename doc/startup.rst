@@ -165,5 +165,23 @@ Peak inductor current                           9.4 mA    9.5 mA    9.5 mA
 
 The worst reverse current comes from the rail path, whose first pair is
 matched to a 1.3 V rail and so opens late into a rail at 1.5 V. The rows are
-kept in benches/startup.toml. Each run took about 5 CPU-minutes, too long for
-CI, and the slow and fast corners were not run.
+kept in benches/startup.toml.
+
+The same testbench ran at ss_cold and ff_hot (`signoff sim benches/startup.toml
+startup` at each storage voltage). The runs at ss_cold with storage at 0.8
+and 1.0 V were made at commit b912e66 with the first-cut model's INIT codes,
+the others at commit 4df9510 with the converter model's. The table below
+gives the worst of both releases.
+
+==============================================  ========  ========  ========  ========  ========  ========
+Figure                                          ss 0.8 V  ss 1.0 V  ss 1.4 V  ff 0.8 V  ff 1.0 V  ff 1.4 V
+==============================================  ========  ========  ========  ========  ========  ========
+LX highest from FIRE to STROBE (V)              1.685     1.683     1.684     1.616     1.616     1.618
+Forward current at PMOS turn-off (mA)           0.24      0.33      0.32      0.12      0.05      0.06
+Reverse current at PMOS turn-off (mA)           3.27      3.29      3.98      1.65      1.65      3.16
+Rail highest (V)                                1.524     1.524     1.524     1.518     1.518     1.518
+Rail gain over ten frames from 1.30 V (mV)      218       218       218       67        66        67
+==============================================  ========  ========  ========  ========  ========  ========
+
+Every row of benches/startup.toml was met in the nine runs. Each took 8 to
+12 CPU-minutes, too long for CI.
