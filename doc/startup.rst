@@ -170,8 +170,8 @@ kept in benches/startup.toml.
 The same testbench ran at ss_cold and ff_hot (`signoff sim benches/startup.toml
 startup` at each storage voltage). The runs at ss_cold with storage at 0.8
 and 1.0 V were made at commit b912e66 with the first-cut model's INIT codes,
-the others at commit 5cfa292 or later with the converter model's. The table below
-gives the worst of both releases.
+the others at commit 5cfa292 or later with the converter model's. The
+table below gives the worst of both releases.
 
 ==============================================  ========  ========  ========  ========  ========  ========
 Figure                                          ss 0.8 V  ss 1.0 V  ss 1.4 V  ff 0.8 V  ff 1.0 V  ff 1.4 V
