@@ -39,10 +39,12 @@ set num_threads=1
 save v(vout) v(vdiv) v(inn) v(xdut.gn) v(hi) v(clk) v(vdd) v(xdut.oa) v(xdut.ob)
 
 * threshold search on the rail, one decision a run
-let low = 1.44
-let high = 1.56
+* The range is wider than the rail's 1.44 to 1.56 V, so that a threshold
+* outside regulation is still measured rather than only refused.
+let low = 1.30
+let high = 1.70
 let step = 0
-while step < 13
+while step < 15
   let middle = 0.5*(low + high)
   alter vrail dc = $&middle
   tran 5n 16u 0 100n
@@ -56,7 +58,7 @@ while step < 13
   destroy all
   let step = step + 1
 end
-if (low < 1.441) | (high > 1.559)
+if (low < 1.301) | (high > 1.699)
   echo "error: threshold outside the search range"
   quit 1
 end

@@ -49,7 +49,6 @@ DRAWN = ["power_stage", "drivers", "cmp_zcs"]
 # lower plates of the damped decoupling capacitors, at ground in steady state
 DAMPING_NODES = ["xcore.dmpdrv", "xcore.dmpos", "xcore.dmpcmp", "xcore.dmpdiv",
                  "xcore.xpower.dmpo", "xcore.xpower.dmps"]
-CELL_PATTERN = re.compile(r"\bsky130_fd_sc_hd__\w+", re.I)
 
 
 def environment():
@@ -276,78 +275,8 @@ def confirm_code(env, header, state, ncode, path, code, vvp, log):
 
 
 # ---------------------------------------------------------------------------
-# Logic power from the gate netlist
+# Controller ports
 # ---------------------------------------------------------------------------
-def logic_deck(env, header, codes, ncode, cdl):
-    rail = PARTS.v_rail
-    netlist = Path(cdl).read_text()
-    kit = sorted({name.lower() for name in CELL_PATTERN.findall(netlist)} |
-                 {"sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__buf_2"})
-    init = " ".join("vdd" if bit else "0" for bit in bits(codes[0], 7) + bits(codes[1], 7))
-    trim = " ".join("vdd" if bit else "0" for bit in bits(ncode, 5))
-    start = logic_window(0)
-    lines = [
-        "controller gate netlist, one frame",
-        header,
-        spice.kit_subcircuits(kit),
-        netlist.replace("[", "_").replace("]", ""),
-        f"VDD vdd 0 {rail}",
-        f"VBENCH vbench 0 {rail}",
-        f"VCLK clk_s 0 PULSE(0 {rail} {CLOCK_DELAY} 2n 2n {CLOCK_PERIOD / 2 - 2e-9:.9g} {CLOCK_PERIOD})",
-        f"VRST rst_s 0 PWL(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 2e-9:.9g} {rail})",
-        "* HI high from reset moves SEL and PCODE in the frame measured, and UP",
-        "* following BIAS_EN steps a code, so the frame carries both of its changes.",
-        f"VHI hi_s 0 {rail}",
-        "XBCLK clk_s 0 0 vbench vbench clk sky130_fd_sc_hd__buf_4",
-        "XBRST rst_s 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2",
-        "XBHI hi_s 0 0 vbench vbench hi sky130_fd_sc_hd__buf_2",
-        "XBUP bias 0 0 vbench vbench up sky130_fd_sc_hd__buf_2",
-        f"xctrl bias clk cmp 0 div fire hi {init} {trim} n0 n1 n2 n3 n4",
-        "+ p0 p1 p2 p3 p4 p5 p6 rst_n sel start up zrst vdd 0 ctrl",
-        "* next-stage loads",
-    ]
-    for index, node in enumerate(["bias", "cmp", "div", "fire", "sel", "start", "zrst"] +
-                                 [f"p{i}" for i in range(7)] + [f"n{i}" for i in range(5)]):
-        lines.append(f"CL{index} {node} 0 10f")
-    lines += [
-        f".tran 10n {start + FRAME + 2e-6:.9g} 0 1u",
-        "* The kit cells' flops drop clock edges at reltol 1e-3.",
-        ".option reltol=1e-4 klu",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save i(vdd) v(fire)",
-        "run",
-        "wrdata supply.txt i(vdd) v(fire)",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def logic_window(offset):
-    """A frame from a quarter cycle after an edge, clear of the first frame
-    after reset, which still gives back charge stored during the reset."""
-    return WINDOW_START + 19.25 * CLOCK_PERIOD + offset
-
-
-def logic_power(env, header, codes, ncode, cdl):
-    folder = env["folder"] / "logic"
-    spice.run(logic_deck(env, header, codes, ncode, cdl), folder, "logic")
-    wave = measure.read_wrdata(folder / "supply.txt", ["i(vdd)", "v(fire)"])
-
-    # A skipped clock edge would shift the frame, so FIRE must rise exactly once
-    # in the window, at cycle 1 of the second frame.
-    fires = measure.crossings(wave["time"], wave["v(fire)"], PARTS.v_rail / 2, "rise")
-    fires = fires[(fires > logic_window(0)) & (fires < logic_window(FRAME))]
-    expected = FIRST_FIRE + FRAME
-    if len(fires) != 1 or abs(fires[0] - expected) > CLOCK_PERIOD / 4:
-        raise measure.MeasureError(f"logic run: FIRE at {list(fires)}, expected {expected}")
-    current = measure.average(wave["time"], wave["i(vdd)"], logic_window(0), logic_window(FRAME))
-    return -current * PARTS.v_rail
-
-
 def check_ctrl_ports(cdl):
     text = Path(cdl).read_text()
     match = re.search(r"^\.SUBCKT\s+ctrl\s+(.*\n(?:\+.*\n)*)", text, re.M | re.I)
@@ -404,8 +333,8 @@ def main():
     wave, cpu = run_converter(env, "packets", header, start, ncode, (code_out, code_sto),
                               settled.v_out, stop, vvp)
 
-    # logic supply from the gate netlist
-    p_logic = logic_power(env, header, (code_out, code_sto), ncode, cdl)
+    # logic supply from the gate netlist, the model's own short run
+    p_logic = blocks.logic_run(setup, cdl, (code_out, code_sto), ncode=ncode)
 
     # the model at this bench's logic power
     corner.logic_power = p_logic

@@ -759,7 +759,7 @@ def logic_windows():
     return active, idle
 
 
-def logic_run(setup, netlist_path, codes, rail=None):
+def logic_run(setup, netlist_path, codes, rail=None, ncode=13):
     """Logic supply power over one frame.
 
     Only the cycles around FIRE move more than the frame counter, so the
@@ -768,7 +768,7 @@ def logic_run(setup, netlist_path, codes, rail=None):
     """
     rail = setup.parts.v_rail if rail is None else rail
     folder = setup.folder / "logic"
-    spice.run(logic_deck(netlist_path, setup.corner(), rail, codes), folder, "logic")
+    spice.run(logic_deck(netlist_path, setup.corner(), rail, codes, ncode), folder, "logic")
     wave = measure.read_wrdata(folder / "supply.txt", ["i(vdd)", "v(fire)"])
     active, idle = logic_windows()
     fires = measure.crossings(wave["time"], wave["v(fire)"], rail / 2, "rise")

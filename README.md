@@ -137,6 +137,22 @@ benches/startup.toml, and its runs are recorded in doc/startup.rst.
 `make pictures` renders the layouts into doc/, and `make model-pictures` the
 model's curves.
 
+The planted faults are patches in tests/faults/ that signoff applies to a
+copy of the project. They are listed below with the row that must catch them.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| divider_unit_length | one ladder unit typed 153 um instead of 513 um | divider_ratio |
+| cmp_out_pair_length | reference-side input transistor of the rail comparator at 0.5 um | cmp_offset (row 5) |
+| zcs_plate_via_missing | via2 left out under two rows of attenuator plates | LVS of cmp_zcs |
+| code_wraps_at_127 | the code search loses its limit at 127 | logic_bench |
+
+The rail comparator's fault also moves the model. A model bench run on a
+patched copy at typical (commit 9de0c19) put the rail threshold at 1.622 V and
+the harvest record's highest rail at 1.640 V, against 1.501 V and 1.520 V.
+It is aimed at the comparator's own bench, because a fault reruns its row at
+every corner and the model bench takes about 4 minutes a corner.
+
 ## 4. Layout
 
 layout/core.py is one klayout.db script that draws power_stage, drivers and
