@@ -221,6 +221,22 @@ Figures read as missing their unit
    printed in the wrong unit and left the rows unmeasured. Both benches now
    declare those figures as printed.
 
+Logic run that doubled the testbench
+   With the start mode the controller grew from 181 to 463 cells, and the
+   converter's one-frame run of the gate netlist took 7.5 minutes of each
+   corner and storage voltage in CI, which brought CI to 39 minutes. The
+   testbench now takes the logic power from the model's run of the same
+   netlist, which simulates only the cycles around FIRE and four counter
+   cycles.
+
+Model's storage start stalled at 0.8 V
+   The model read every packet into storage at 0.8 V as UP, because its
+   threshold came from the coupling measured at 1.0 V and the pinched switch
+   could not carry enough reverse current to pass it. In the start mode the
+   code ran to 127 and the start length back to 0, and VIN stayed near
+   550 mV. A PMOS that stopped carrying before it was opened is now read as a
+   fall, as the transistors answer.
+
 6. Layout
 =========
 
