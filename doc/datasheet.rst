@@ -175,6 +175,10 @@ at f is then within 2% of the lowest, so the frame of 32 clock cycles and
 the tN of 713 ns that matching demands at that rate are kept. A faster frame
 would need a shorter tN, and the per-packet energy would take over.
 
+The model bench at typical with storage at 1.0 V (commit 4df9510) puts
+164 nW in the PMOS, 35 nW in the inductor, 32 nW in MN and 20 nW in the LX
+charge, with 165 nW of control power, and an efficiency of 90.8%.
+
 6. Electrical characteristics
 =============================
 
@@ -514,15 +518,26 @@ state and storage at 0.8 to 1.4 V. The conditions below bound it further.
 8.1 Efficiency
 --------------
 
+Net efficiency from the model at typical against the generator's
+open-circuit voltage and the storage voltage (doc/plot_model.py, model bench
+at commit 4df9510).
+
 .. image:: model_efficiency.png
 
 8.2 One packet
 --------------
 
+LX and the inductor current of one packet to each node, from the
+extracted transistors at typical with storage at 1.0 V, in the CI run of
+commit debf360 (doc/plot_packet.py).
+
 .. image:: packet.png
 
 8.3 Start from reset
 --------------------
+
+VIN, the rail and the PMOS codes from reset with COLD high, from the model
+at typical (doc/plot_model.py, model bench at commit 4df9510).
 
 .. image:: model_start.png
 
