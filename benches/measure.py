@@ -256,6 +256,19 @@ def find_packets(wave, rail, fire, decision, select, hi, up, rail_node, coil,
     return packets
 
 
+def lx_until_strobe(wave, packets, rail):
+    """LX highest from each packet's FIRE to the STROBE that follows it."""
+    time = wave["time"]
+    strobes = crossings(time, wave["v(xcore.strobe)"], rail / 2, "rise")
+    highest = []
+    for packet in packets:
+        strobe = strobes[(strobes > packet.fire) & (strobes < packet.fire + PACKET_SPAN)]
+        if len(strobe) == 0:
+            raise MeasureError(f"packet at {packet.fire}: no STROBE")
+        highest.append(extreme(time, wave["v(lx)"], packet.fire, strobe[0], "max"))
+    return highest
+
+
 def converter_figures(wave, packets, start, stop, parts, p_logic, control_pins,
                       expected_packets=8):
     """Figures of an eight-packet run over the window [start, stop]."""
@@ -289,14 +302,10 @@ def converter_figures(wave, packets, start, stop, parts, p_logic, control_pins,
     half = parts.v_rail / 2
 
     # LX before STROBE, and the ring left when ZRST releases
-    strobes = crossings(time, wave["v(xcore.strobe)"], half, "rise")
+    lx_peak = max(lx_until_strobe(wave, inside, parts.v_rail))
     releases = crossings(time, wave["v(zrst)"], half, "fall")
-    lx_peak, ring = 0.0, 0.0
+    ring = 0.0
     for packet in inside:
-        strobe = strobes[(strobes > packet.fire) & (strobes < packet.fire + PACKET_SPAN)]
-        if len(strobe) == 0:
-            raise MeasureError(f"packet at {packet.fire}: no STROBE")
-        lx_peak = max(lx_peak, extreme(time, wave["v(lx)"], packet.fire, strobe[0], "max"))
         release = releases[(releases < packet.fire) & (releases > packet.fire - PACKET_SPAN - 1e-6)]
         if len(release) == 0:
             raise MeasureError(f"packet at {packet.fire}: no ZRST release before it")

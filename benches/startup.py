@@ -87,13 +87,7 @@ def first_packets(env, header, ncode, init, vvp, case, rail):
         raise measure.MeasureError(f"{case}: {len(packets)} packets, expected {FRAMES}")
 
     time_axis = wave["time"]
-    strobes = measure.crossings(time_axis, wave["v(xcore.strobe)"], PARTS.v_rail / 2, "rise")
-    lx_highest = []
-    for packet in packets:
-        strobe = strobes[(strobes > packet.fire) & (strobes < packet.fire + measure.PACKET_SPAN)]
-        if len(strobe) == 0:
-            raise measure.MeasureError(f"{case}: packet at {packet.fire}: no STROBE")
-        lx_highest.append(measure.extreme(time_axis, wave["v(lx)"], packet.fire, strobe[0], "max"))
+    lx_highest = measure.lx_until_strobe(wave, packets, PARTS.v_rail)
 
     print(f"* rail {rail:.3f} V at release")
     print("* packet  path  peak_mA  turn_off_mA  up  lx_V   vin_V  vout_V")

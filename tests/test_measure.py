@@ -256,3 +256,18 @@ def test_find_packets_switch_never_opens():
 
 def test_available_power():
     assert Outside().p_available == pytest.approx(4.5e-6)
+
+
+def test_lx_until_strobe_stops_at_each_strobe():
+    time = np.linspace(0, 20e-6, 2001)
+    strobe = np.where(((time > 3e-6) & (time < 3.1e-6)) | ((time > 13e-6) & (time < 13.1e-6)), 1.5, 0.0)
+    lx = np.where(time < 3.05e-6, 1.6, 1.9)             # rises only after the first STROBE
+    lx = np.where(time > 11e-6, 1.7, lx)
+    lx = np.where(time > 13.5e-6, 2.5, lx)              # after the second STROBE, not counted
+    wave = {"time": time, "v(xcore.strobe)": strobe, "v(lx)": lx}
+    packets = [packet(fire=2e-6), packet(fire=12e-6)]
+    first, second = measure.lx_until_strobe(wave, packets, 1.5)
+    assert first == pytest.approx(1.6, abs=1e-3)
+    assert second == pytest.approx(1.7, abs=1e-3)
+    with pytest.raises(MeasureError):
+        measure.lx_until_strobe(wave, [packet(fire=16e-6)], 1.5)
