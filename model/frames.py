@@ -20,10 +20,14 @@ class TodayController:
     def __init__(self, corner, code_out, code_sto):
         self.corner = corner
         self.codes = {"out": code_out, "sto": code_sto}
+        self.starting = {"out": False, "sto": False}
+
+    def nmos_time(self, path):
+        return self.corner.t_n
 
     def plan(self, hi):
         path = "sto" if hi else "out"
-        t_n = self.corner.t_n + self.corner.extra_n
+        t_n = self.nmos_time(path) + self.corner.extra_n
         t_p = self.corner.pmos_table[self.codes[path]] + self.corner.extra_p[path]
         return path, t_n, t_p
 
@@ -59,16 +63,15 @@ class StartController(TodayController):
         self.steps = [table[1 << bit] - table[0] for bit in range(5)]
         self.unit = (table[16] - table[0]) / 16
 
-    def nmos_time(self, length):
+    def start_time(self, length):
         if length < self.BASE_UNITS:
             return self.floor + sum(step for bit, step in enumerate(self.steps) if length >> bit & 1)
         return self.corner.t_n - (self.end - length) * self.unit
 
-    def plan(self, hi):
-        path = "sto" if hi else "out"
-        t_n = self.nmos_time(self.lengths[path]) if self.starting[path] else self.corner.t_n
-        t_p = self.corner.pmos_table[self.codes[path]] + self.corner.extra_p[path]
-        return path, t_n + self.corner.extra_n, t_p
+    def nmos_time(self, path):
+        if self.starting[path]:
+            return self.start_time(self.lengths[path])
+        return self.corner.t_n
 
     def update(self, path, up):
         if not self.starting[path]:
@@ -148,7 +151,7 @@ def run_frames(corner, controller, frames, v_in, v_out, v_sto, load=None, seed=S
         record.path.append(path)
         record.code_out.append(controller.codes["out"])
         record.code_sto.append(controller.codes["sto"])
-        record.starting.append(sum(getattr(controller, "starting", {}).values()))
+        record.starting.append(sum(controller.starting.values()))
         record.i_peak.append(shot.i_peak)
         record.i_off.append(shot.i_off)
         record.up.append(up)

@@ -208,9 +208,9 @@ def test_start_controller_first_pairs_and_lengths():
     controller = frames.StartController(start_corner(), init_sto=41)
     assert controller.codes == {"out": 24, "sto": 20}
     assert controller.lengths == {"out": 8, "sto": 0}
-    assert controller.nmos_time(0) == pytest.approx(100e-9)
-    assert controller.nmos_time(13) == pytest.approx(360e-9)
-    assert controller.nmos_time(25) == pytest.approx(740e-9 - 7 * 20e-9)
+    assert controller.start_time(0) == pytest.approx(100e-9)
+    assert controller.start_time(13) == pytest.approx(360e-9)
+    assert controller.start_time(25) == pytest.approx(740e-9 - 7 * 20e-9)
     path, t_n, t_p = controller.plan(False)
     assert (path, t_n, t_p) == ("out", pytest.approx(260e-9), pytest.approx(220e-9))
 
