@@ -73,10 +73,6 @@ def cells_text(env, extra=()):
     return blocks.cells_text(env["netlist"], extra, top=True)
 
 
-def bits(value, width):
-    return [(value >> bit) & 1 for bit in range(width)]
-
-
 # ---------------------------------------------------------------------------
 # Converter decks
 # ---------------------------------------------------------------------------
@@ -90,8 +86,8 @@ PROBES = ["v(vin)", "v(vout)", "v(vsto)", "v(lx)", "v(vdd)", "i(l1)",
 def converter_deck(env, header, state, ncode, codes, vout_start, stop, vvp, cold=False):
     """Analog core with the controller co-simulated behind kit buffers."""
     rail = PARTS.v_rail
-    init_levels = [rail if bit else 0 for bit in bits(codes[0], 7) + bits(codes[1], 7)]
-    init_levels += [rail if cold else 0] + [rail if bit else 0 for bit in bits(ncode, 5)]
+    init_levels = [rail if bit else 0 for bit in blocks.bits(codes[0], 7) + blocks.bits(codes[1], 7)]
+    init_levels += [rail if cold else 0] + [rail if bit else 0 for bit in blocks.bits(ncode, 5)]
     buffers = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4"]
 
     lines = [
