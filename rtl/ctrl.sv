@@ -86,7 +86,6 @@ module ctrl (
     // once-a-frame registers
     logic warm_start;
     logic frame_enable, frame_clk;
-    logic [6:0] code_out, code_sto;
 
     assign frame_enable = warm_start || (count == 5'd0) || (count == 5'd1);
 
@@ -121,47 +120,38 @@ module ctrl (
     localparam logic [5:0] OUT_FIRST_LENGTH = 6'd8;
     localparam logic [6:0] OUT_FIRST_CODE   = 7'd24;
 
-    logic       start_out, start_sto;
-    logic [5:0] length_out, length_sto;
-    logic [5:0] length_end;
+    // one path's search state
+    typedef struct packed {
+        logic       start;
+        logic [5:0] length;
+        logic [6:0] code;
+    } path_state_t;
+
+    function automatic path_state_t search(input path_state_t now, input logic up,
+                                           input logic [5:0] length_end);
+        search = now;
+        if (!now.start)                           search.code   = step(now.code, up);
+        else if (up && now.code != CODE_MAX)      search.code   = step(step(now.code, 1'b1), 1'b1);
+        else if (up && now.length != 6'd0)       search.length = now.length - 6'd1;
+        else if (!up && now.length >= length_end) search.start  = 1'b0;
+        else if (!up)                             search.length = now.length + 6'd1;
+    endfunction
+
+    path_state_t path_out, path_sto;
+    logic [5:0]  length_end;
 
     assign length_end = BASE_UNITS + {1'b0, NCODE};
 
     always_ff @(posedge frame_clk or negedge reset_n)
         if (!reset_n) begin
-            code_out   <= 7'd0;
-            code_sto   <= 7'd0;
-            start_out  <= 1'b0;
-            start_sto  <= 1'b0;
-            length_out <= 6'd0;
-            length_sto <= 6'd0;
+            path_out <= '0;
+            path_sto <= '0;
         end else if (warm_start) begin
-            code_out   <= COLD ? OUT_FIRST_CODE : INIT_OUT;
-            code_sto   <= COLD ? {1'b0, INIT_STO[6:1]} : INIT_STO;
-            start_out  <= COLD;
-            start_sto  <= COLD;
-            length_out <= COLD ? OUT_FIRST_LENGTH : 6'd0;
-            length_sto <= 6'd0;
+            path_out <= COLD ? {1'b1, OUT_FIRST_LENGTH, OUT_FIRST_CODE} : {1'b0, 6'd0, INIT_OUT};
+            path_sto <= COLD ? {1'b1, 6'd0, 1'b0, INIT_STO[6:1]}    : {1'b0, 6'd0, INIT_STO};
         end else if (count == 5'd1) begin
-            if (SEL) begin
-                if (!start_sto)                 code_sto   <= step(code_sto, UP);
-                else if (UP && code_sto != CODE_MAX)
-                                                code_sto   <= step(step(code_sto, 1'b1), 1'b1);
-                else if (UP && length_sto != 6'd0)
-                                                length_sto <= length_sto - 6'd1;
-                else if (!UP && length_sto >= length_end)
-                                                start_sto  <= 1'b0;
-                else if (!UP)                   length_sto <= length_sto + 6'd1;
-            end else begin
-                if (!start_out)                 code_out   <= step(code_out, UP);
-                else if (UP && code_out != CODE_MAX)
-                                                code_out   <= step(step(code_out, 1'b1), 1'b1);
-                else if (UP && length_out != 6'd0)
-                                                length_out <= length_out - 6'd1;
-                else if (!UP && length_out >= length_end)
-                                                start_out  <= 1'b0;
-                else if (!UP)                   length_out <= length_out + 6'd1;
-            end
+            if (SEL) path_sto <= search(path_sto, UP, length_end);
+            else     path_out <= search(path_out, UP, length_end);
         end
 
     // codes to the one-shot
@@ -169,15 +159,14 @@ module ctrl (
     // with START taking the base out. From there up the base is back in and
     // stands for BASE_UNITS of them, so the start ends on exactly the trimmed
     // configuration.
-    logic       starting, base_out;
-    logic [5:0] length;
+    path_state_t selected;
+    logic        base_out;
 
-    assign starting = SEL ? start_sto : start_out;
-    assign length   = SEL ? length_sto : length_out;
-    assign base_out = length < BASE_UNITS;
-    assign START    = starting && base_out;
-    assign NSHOT    = !starting ? NCODE :
-                      base_out  ? length[4:0] : 5'(length - BASE_UNITS);
-    assign PCODE    = SEL ? code_sto : code_out;
+    assign selected = SEL ? path_sto : path_out;
+    assign base_out = selected.length < BASE_UNITS;
+    assign START    = selected.start && base_out;
+    assign NSHOT    = !selected.start ? NCODE :
+                      base_out        ? selected.length[4:0] : 5'(selected.length - BASE_UNITS);
+    assign PCODE    = selected.code;
 
 endmodule
