@@ -23,11 +23,11 @@ export PDK_ROOT FLOW_HOME
 
 all: $(BUILD)/ctrl.cdl $(BUILD)/ctrl_cosim.vvp $(MERGED)
 
-# drawn blocks, one script for all three
+# drawn blocks, one script each
 layout: $(GDS)
 
-$(GDS) &: layout/core.py
-	$(PYTHON) layout/core.py build/gds
+build/gds/%.gds: layout/%.py layout/primitives.py
+	$(PYTHON) layout/$*.py build/gds
 
 # layout pictures for the documents
 pictures: $(GDS)

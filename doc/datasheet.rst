@@ -544,7 +544,7 @@ at typical (doc/plot_model.py, model bench at commit 4df9510).
 8.4 Layout
 ----------
 
-The three drawn blocks, rendered from the GDS that layout/core.py writes.
+The drawn blocks, rendered from the GDS that their scripts in layout/ write.
 
 .. image:: layout_power_stage.png
 .. image:: layout_drivers.png

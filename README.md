@@ -163,9 +163,10 @@ every corner and the model bench takes about 4 minutes a corner.
 
 ## 4. Layout
 
-layout/core.py is one klayout.db script that draws power_stage, drivers and
-cmp_zcs from rectangles and writes their GDS into build/gds. GDS is built in
-CI and never committed. The pictures below are rendered by doc/plot_layout.py.
+Each drawn block has its own klayout.db script in layout/ (for example
+layout/cmp_zcs.py), which draws it from rectangles with the shapes of
+layout/primitives.py and writes its GDS into build/gds. GDS is built in CI and
+never committed. The pictures below are rendered by doc/plot_layout.py.
 
 ![power_stage](doc/layout_power_stage.png)
 
