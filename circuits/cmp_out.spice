@@ -9,8 +9,8 @@
 * INN gets the same hold capacitor and the same two 500 kOhm units at its gate
 * as VDIV has, so the kick at evaluation lands equally on both gates. The
 * 10 kOhm reference alone would recover within the decision.
-XRNA INN GN VSS sky130_fd_pr__res_high_po w=0.35 l=513 $ divider unit, mirrors its load on VDIV
-XRNB INN GN VSS sky130_fd_pr__res_high_po w=0.35 l=513 $ divider unit, mirrors its load on VDIV
+XRNA INN GN VSS sky130_fd_pr__res_high_po_0p35 l=513 $ divider unit, mirrors its load on VDIV
+XRNB INN GN VSS sky130_fd_pr__res_high_po_0p35 l=513 $ divider unit, mirrors its load on VDIV
 XCN  VSS GN sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ equal to the divider hold capacitor
 
 * input pair and tail

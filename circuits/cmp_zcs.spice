@@ -15,13 +15,13 @@ XRB1  RST   VSS VSS VDD VDD RSTB  sky130_fd_sc_hd__inv_1
 XRB2  RSTB  VSS VSS VDD VDD GRES  sky130_fd_sc_hd__inv_2
 
 * first delay, to the VIN leg
-XRD1  RSTB  RC1 VSS sky130_fd_pr__res_high_po w=0.35 l=103 $ 100 kOhm, about 1.5 ns with RC1
+XRD1  RSTB  RC1 VSS sky130_fd_pr__res_high_po_0p35 l=103 $ 100 kOhm, about 1.5 ns with RC1
 XCD1  VSS   RC1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF
 XID1  RC1   VSS VSS VDD VDD RSTD1  sky130_fd_sc_hd__inv_1
 
 * second delay, to the node legs
 XID2  RSTD1 VSS VSS VDD VDD RSTD1B sky130_fd_sc_hd__inv_1
-XRD2  RSTD1B RC2 VSS sky130_fd_pr__res_high_po w=0.35 l=103 $ 100 kOhm, about 1.5 ns with RC2
+XRD2  RSTD1B RC2 VSS sky130_fd_pr__res_high_po_0p35 l=103 $ 100 kOhm, about 1.5 ns with RC2
 XCD2  VSS   RC2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF
 XID3  RC2   VSS VSS VDD VDD RSTD2  sky130_fd_sc_hd__inv_1
 

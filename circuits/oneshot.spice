@@ -23,7 +23,7 @@ XCB    VTH   VSS     sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9 $ 2% over XCA, offse
 * NMOS on-time ramp
 * ---------------------------------------------------------------------------
 XNTOP  NTOP  NONB    VDD   VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, leaks 40 nA at 70 C when short
-XRN    NTOP  NRAMP   VSS       sky130_fd_pr__res_high_po w=0.35 l=2055 $ 2 MOhm, on-time goes as R*C
+XRN    NTOP  NRAMP   VSS       sky130_fd_pr__res_high_po_0p35 l=2055 $ 2 MOhm, on-time goes as R*C
 XNRST  NRAMP NONB    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * timing capacitors
@@ -47,7 +47,7 @@ XNSW4  NBIT4 NCODE4  VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 * PMOS on-time ramp
 * ---------------------------------------------------------------------------
 XPTOP  PTOP  PRSTB   VDD   VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long against leakage, 0.7% of XRP
-XRP    PTOP  PRAMP   VSS       sky130_fd_pr__res_high_po w=0.35 l=1027 $ 1 MOhm
+XRP    PTOP  PRAMP   VSS       sky130_fd_pr__res_high_po_0p35 l=1027 $ 1 MOhm
 XPRST  PRAMP PRSTB   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * timing capacitors
@@ -77,7 +77,7 @@ XNIN   NCMP  NRAMP   NTAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58
 XNREF  NDIO  VTH     NTAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XNIN
 XNDIO  NDIO  NDIO    VDD   VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
 XNLD   NCMP  NDIO    VDD   VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XNDIO
-XRNT   NTAIL NTS     VSS       sky130_fd_pr__res_high_po w=0.35 l=513 $ 300 nA tail at typical
+XRNT   NTAIL NTS     VSS       sky130_fd_pr__res_high_po_0p35 l=513 $ 300 nA tail at typical
 XNEN   NTS   NON     VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XNHLD  NCMP  NON     VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds NCMP high when off
 
@@ -85,7 +85,7 @@ XPIN   PCMP  PRAMP   PTAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58
 XPREF  PDIO  VTH     PTAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XPIN
 XPDIO  PDIO  PDIO    VDD   VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
 XPLD   PCMP  PDIO    VDD   VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XPDIO
-XRPT   PTAIL PTS     VSS       sky130_fd_pr__res_high_po w=0.35 l=513 $ 300 nA tail at typical
+XRPT   PTAIL PTS     VSS       sky130_fd_pr__res_high_po_0p35 l=513 $ 300 nA tail at typical
 XPEN   PTS   PON     VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XPHLD  PCMP  PON     VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds PCMP high when off
 
@@ -120,14 +120,14 @@ XPRSTB PON    VSS VSS VDD VDD PRSTB          sky130_fd_sc_hd__inv_1
 * The delay cells charge from the rail through poly and switch near 0.4 of
 * it, so their threshold shift offsets part of the R*C spread.
 XPEND  PDONE  PRSTB   VSS VSS VDD VDD PEND   sky130_fd_sc_hd__and2_1
-XRS1   PEND   SLOW1   VSS sky130_fd_pr__res_high_po w=0.35 l=102.5 $ 100 kOhm
+XRS1   PEND   SLOW1   VSS sky130_fd_pr__res_high_po_0p35 l=102.5 $ 100 kOhm
 XCS1   SLOW1  VSS     sky130_fd_pr__cap_mim_m3_1 w=4.38 l=4.38 $ 6 ns after PON falls
 XS1N   LATE1B SLOW1   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, limits crowbar
 XS1P   LATE1B SLOW1   VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ threshold 0.4 of the rail
 XL1    LATE1B VSS VSS VDD VDD LATE1          sky130_fd_sc_hd__inv_1
 
 * strobe width
-XRS2   LATE1  SLOW2   VSS sky130_fd_pr__res_high_po w=0.35 l=339 $ 330 kOhm
+XRS2   LATE1  SLOW2   VSS sky130_fd_pr__res_high_po_0p35 l=339 $ 330 kOhm
 XCS2   SLOW2  VSS     sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85 $ 20 ns pulse
 XS2N   LATE2B SLOW2   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, limits crowbar
 XS2P   LATE2B SLOW2   VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ threshold 0.4 of the rail
