@@ -23,8 +23,4 @@ XRB4 NB3  VSS  VSS sky130_fd_pr__res_high_po_0p35 l=513 $ 500 kOhm unit
 * hold capacitor
 XCH VSS VDIV sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, settles in 10 us at ss_cold
 
-* estimated wire loads
-CWTOP TOP  VSS 5f
-CWDIV VDIV VSS 5f
-
 .ends divider
