@@ -84,6 +84,19 @@ module ctrl_reset_tb;
 
     always @(posedge fire) if (checking) fire_pulses++;
 
+    // Every FIRE pulse lasts exactly one clock phase: a reset neither cuts
+    // one short nor lets a glitch through.
+    realtime fire_rose;
+
+    always @(fire) begin
+        if (fire === 1'b1) fire_rose = $realtime;
+        if (fire === 1'b0 && checking && fire_rose > 0 &&
+            ($realtime - fire_rose < HALF_PERIOD - 1 || $realtime - fire_rose > HALF_PERIOD + 1)) begin
+            failures++;
+            $display("ctrl_reset_tb: FIRE pulse of %0.1f ns ending at %0.1f ns", $realtime - fire_rose, $realtime);
+        end
+    end
+
     task automatic run_after_release(input string name, input int frames);
         int pulses_at_release;
 

@@ -76,11 +76,14 @@ module ctrl_tb;
     // =======================================================================
     // Reference model
     // =======================================================================
-    // The controller leaves reset on the second CLK rise after RST_N rises,
+    // The controller leaves reset on the third CLK rise after RST_N rises,
     // and that rise counts as cycle 30. The warm start loads both codes at
-    // the next CLK fall.
+    // the next CLK fall. A reset asserted while FIRE is high takes effect at
+    // the CLK fall that ends FIRE, so the packet keeps its path and codes.
     logic       model_in_reset;
+    logic       model_reset_deferred;
     int         model_sync_rises;
+    localparam int SYNC_RISES = 3;
     logic       model_warm_pending;
     int         model_cycle;
     logic [6:0] model_code [2];
@@ -102,6 +105,7 @@ module ctrl_tb;
     int start_length_low [2];
     int start_code_high  [2];
     int handovers        [2];
+    int deferred_resets;
 
     // -----------------------------------------------------------------------
     // Per-path rules
@@ -118,14 +122,14 @@ module ctrl_tb;
         return (sampled.cold && path == PATH_OUT) ? OUT_FIRST_LEN : 0;
     endfunction
 
-    // Step of a path in the start mode: UP lengthens the PMOS code by two, or
+    // Step of a path in the start mode: UP lengthens the PMOS code by one, or
     // shortens the NMOS length once the code is at its top; no UP lengthens
     // the NMOS length until it reaches the trimmed on-time, then hands over.
     function automatic void start_step(input int path, input ctrl_inputs_t sampled);
         if (sampled.up) begin
             if (model_code[path] != CODE_MAX) begin
                 start_code_steps[path]++;
-                model_code[path] = (model_code[path] >= CODE_MAX - 1) ? CODE_MAX : model_code[path] + 2;
+                model_code[path] = model_code[path] + 1;
             end else if (model_length[path] != 0) begin
                 start_code_high[path]++;
                 model_length[path]--;
@@ -176,6 +180,7 @@ module ctrl_tb;
     // -----------------------------------------------------------------------
     function automatic void model_reset();
         model_in_reset     = 1'b1;
+        model_reset_deferred = 1'b0;
         model_sync_rises   = 0;
         model_warm_pending = 1'b0;
         model_code[PATH_OUT] = 7'd0;
@@ -197,7 +202,7 @@ module ctrl_tb;
 
         if (model_in_reset) begin
             model_sync_rises++;
-            if (model_sync_rises == 2) begin
+            if (model_sync_rises == SYNC_RISES) begin
                 model_in_reset     = 1'b0;
                 model_cycle        = 30;
                 model_warm_pending = 1'b1;
@@ -220,6 +225,7 @@ module ctrl_tb;
     endfunction
 
     function automatic void model_fall(input ctrl_inputs_t sampled);
+        if (model_reset_deferred) model_reset();
         if (model_in_reset) return;
 
         if (model_warm_pending) begin
@@ -413,6 +419,7 @@ module ctrl_tb;
         start_length_low = '{0, 0};
         start_code_high  = '{0, 0};
         handovers        = '{0, 0};
+        deferred_resets  = 0;
         model_cycle    = 0;
 
         clock  = 1'b0;
@@ -432,7 +439,14 @@ module ctrl_tb;
             #(HALF_PERIOD / 2 - 1);
             previous = inputs;
             drive_inputs();
-            if (previous.rst_n && !inputs.rst_n) model_reset();
+            if (previous.rst_n && !inputs.rst_n) begin
+                if (clock && model_cycle == 1 && !model_in_reset) begin
+                    model_reset_deferred = 1'b1;
+                    deferred_resets++;
+                end else begin
+                    model_reset();
+                end
+            end
             #1;
             check_outputs();
 
@@ -464,6 +478,7 @@ module ctrl_tb;
         require("storage start length held at 0", start_length_low[PATH_STO]);
         require("rail path handed over",       handovers[PATH_OUT]);
         require("storage path handed over",    handovers[PATH_STO]);
+        require("reset during FIRE held to its end", deferred_resets);
 
         $display("ctrl_tb: %0d frames, %0d checks, %0d warm starts, steps %0d/%0d, held at 127 %0d/%0d, held at 0 %0d/%0d",
                  frames_started, checks, warm_starts, steps[PATH_OUT], steps[PATH_STO],

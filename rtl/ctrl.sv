@@ -25,16 +25,36 @@ module ctrl (
     localparam logic [6:0] CODE_MAX    = 7'd127;
     localparam logic [5:0] BASE_UNITS  = 6'd19;
 
-    // reset synchroniser
-    logic reset_meta, reset_n;
+    // reset request, held until a CLK rise finds RST_N high
+    logic reset_request;
 
     always_ff @(posedge CLK or negedge RST_N)
-        if (!RST_N) {reset_n, reset_meta} <= 2'b00;
-        else        {reset_n, reset_meta} <= {reset_meta, 1'b1};
+        if (!RST_N) reset_request <= 1'b1;
+        else        reset_request <= 1'b0;
 
-    // frame counter
+    // FIRE window, a copy of FIRE's rising-edge flop that only a reset
+    // with CLK low clears
+    logic window_clear_n, fire_window;
     logic [4:0] count;
 
+    assign window_clear_n = ~reset_request | CLK;
+
+    always_ff @(posedge CLK or negedge window_clear_n)
+        if (!window_clear_n) fire_window <= 1'b0;
+        else                 fire_window <= (count == 5'd0);
+
+    // reset synchroniser
+    // A reset that lands while FIRE is high clears the controller at the CLK
+    // fall that ends FIRE, so the packet under way keeps its path and codes.
+    logic reset_clear_n, reset_meta, reset_n;
+
+    assign reset_clear_n = ~reset_request | (CLK & fire_window);
+
+    always_ff @(posedge CLK or negedge reset_clear_n)
+        if (!reset_clear_n) {reset_n, reset_meta} <= 2'b00;
+        else                {reset_n, reset_meta} <= {reset_meta, 1'b1};
+
+    // frame counter
     always_ff @(posedge CLK or negedge reset_n)
         if (!reset_n) count <= RESET_COUNT;
         else          count <= count + 5'd1;
@@ -63,10 +83,12 @@ module ctrl (
 
     assign clk_n = ~CLK;
 
+    // fall_fire is set by the reset, so FIRE cannot pulse while the two
+    // flops that make it are cleared.
     always_ff @(posedge clk_n or negedge reset_n)
         if (!reset_n) begin
             fall_window   <= 1'b0;
-            fall_fire     <= 1'b0;
+            fall_fire     <= 1'b1;
             fall_decision <= 1'b0;
         end else begin
             fall_window   <= (count == 5'd0);
@@ -108,8 +130,8 @@ module ctrl (
 
     // Start from reset. Each path begins with both on-times short and lets
     // them grow together: a packet with current left at turn-off lengthens
-    // the PMOS code by two, a reversed one lengthens the NMOS start length by
-    // one unit. The packet so never ends far from zero current while the
+    // the PMOS code by one step, a reversed one lengthens the NMOS start
+    // length by one unit. The packet so never ends far from zero current while the
     // input falls from the open-circuit voltage. The path leaves start when
     // its start length reaches the trimmed NMOS on-time.
     // The rail path's first pair matches 600 mV into a 1.3 V rail, where a
@@ -131,7 +153,7 @@ module ctrl (
                                            input logic [5:0] length_end);
         search = now;
         if (!now.start)                           search.code   = step(now.code, up);
-        else if (up && now.code != CODE_MAX)      search.code   = step(step(now.code, 1'b1), 1'b1);
+        else if (up && now.code != CODE_MAX)      search.code   = step(now.code, 1'b1);
         else if (up && now.length != 6'd0)       search.length = now.length - 6'd1;
         else if (!up && now.length >= length_end) search.start  = 1'b0;
         else if (!up)                             search.length = now.length + 6'd1;
