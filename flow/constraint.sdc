@@ -14,7 +14,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 
 # ports
-set ctrl_inputs  [get_ports {RST_N HI UP INIT_OUT[*] INIT_STO[*]}]
+set ctrl_inputs  [get_ports {RST_N HI UP COLD NCODE[*] INIT_OUT[*] INIT_STO[*]}]
 set ctrl_outputs [all_outputs]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
@@ -22,6 +22,7 @@ set_load 0.01 $ctrl_outputs   ;# 10 fF
 
 # HI settles within the cmp_out decision after cycle 0 rise and UP within the
 # packet after cycle 1 rise. Both are sampled on the following falling edge.
+# COLD, NCODE and the INIT codes are static pins and get the same budget.
 set_input_delay  -clock clk -max 2000 $ctrl_inputs
 set_input_delay  -clock clk -min 0    $ctrl_inputs
 set_output_delay -clock clk -max 2000 $ctrl_outputs

@@ -10,7 +10,7 @@ from pathlib import Path
 CORNERS = ("slow", "fast")
 STAGES = "sky130hd/ctrl/base"
 TIMING_NAMES = ("setup_slack_ns", "hold_slack_ns", "slew_violations",
-                "capacitance_violations", "antenna_violations")
+                "capacitance_violations", "antenna_violations", "setup_problems")
 
 # OpenSTA reports a slack of about 1e30 where no path is constrained.
 SLACK_LIMIT_NS = 1e6
@@ -97,15 +97,17 @@ def figures(work):
     electrical = sum(timing[corner][name] for corner in CORNERS
                      for name in ("slew_violations", "capacitance_violations"))
     antenna = max([route_antenna] + [timing[corner]["antenna_violations"] for corner in CORNERS])
+    setup = sum(timing[corner]["setup_problems"] for corner in CORNERS)
 
     result = {
-        "violations": int(route_drc + antenna + placement + electrical),
+        "violations": int(route_drc + antenna + placement + electrical + setup),
         "setup_slack_ns": min(timing[corner]["setup_slack_ns"] for corner in CORNERS),
         "hold_slack_ns": min(timing[corner]["hold_slack_ns"] for corner in CORNERS),
         "route_drc": int(route_drc),
         "antenna_nets": int(antenna),
         "placement_violations": int(placement),
         "electrical_violations": int(electrical),
+        "setup_problems": int(setup),
     }
     for corner in CORNERS:
         result[f"setup_slack_{corner}_ns"] = timing[corner]["setup_slack_ns"]

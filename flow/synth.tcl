@@ -15,9 +15,12 @@ hierarchy -check -top ctrl
 synth -top ctrl -flatten
 dfflibmap -liberty $liberty {*}$avoid
 abc -liberty $liberty {*}$avoid
+opt_clean -purge
+
+# An undriven net fails here, before setundef could tie it off.
+check -assert
 setundef -zero
 hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 opt_clean -purge
-check -assert
 stat -liberty $liberty
 write_verilog -noattr $out

@@ -18,12 +18,13 @@ DRC_ENTRY = """violation type: Short
 """
 
 
-def timing_text(setup, hold, slew=0, capacitance=0, antenna=0):
+def timing_text(setup, hold, slew=0, capacitance=0, antenna=0, problems=0):
     return (f"setup_slack_ns = {setup}\n"
             f"hold_slack_ns = {hold}\n"
             f"slew_violations = {slew}\n"
             f"capacitance_violations = {capacitance}\n"
-            f"antenna_violations = {antenna}\n")
+            f"antenna_violations = {antenna}\n"
+            f"setup_problems = {problems}\n")
 
 
 def make_run(work, drc=0, route_antenna=0, placement=0, slow=None, fast=None):
@@ -63,11 +64,17 @@ def test_worst_slack_is_taken_in_either_order(tmp_path, slow_first):
 def test_violations_add_up(tmp_path):
     run = make_run(tmp_path, drc=3, route_antenna=1, placement=2,
                    slow=timing_text(1, 1, slew=4, antenna=2),
-                   fast=timing_text(1, 1, capacitance=5))
+                   fast=timing_text(1, 1, capacitance=5, problems=1))
     result = figures.figures(run)
     assert result["route_drc"] == 3
     assert result["antenna_nets"] == 2
-    assert result["violations"] == 3 + 2 + 2 + 4 + 5
+    assert result["setup_problems"] == 1
+    assert result["violations"] == 3 + 2 + 2 + 4 + 5 + 1
+
+
+def test_constraint_problem_alone_is_a_violation(tmp_path):
+    run = make_run(tmp_path, slow=timing_text(2989.79, 0.52, problems=1))
+    assert figures.figures(run)["violations"] == 1
 
 
 def test_drc_report_counts_when_metric_is_lower(tmp_path):
@@ -104,6 +111,7 @@ def test_missing_metric_fails(tmp_path):
 
 @pytest.mark.parametrize("text", [
     timing_text(1, 1).replace("hold_slack_ns = 1\n", ""),
+    timing_text(1, 1).replace("setup_problems = 0\n", ""),
     timing_text(1, 1) + "Warning: no clock\n",
     timing_text("abc", 1),
     timing_text("nan", 1),
