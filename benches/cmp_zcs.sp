@@ -43,14 +43,15 @@ RLX  LXS LX 5
 CLX  LX  0  12p
 
 * device under test and the controller flop that samples UP at 15 us
-XDUT LX VIN VDD VSTO SEL RST STROBE UP VDD 0 cmp_zcs
+XDUT LX VIN VDD VSTO SEL RST STROBE UP DECIDED VDD 0 cmp_zcs
 VSMPS SMPS 0 PWL(0 0  15u 0  15.001u {vdd})
 XBSMP SMPS 0 0 VLOG VLOG SMP sky130_fd_sc_hd__buf_2
 XFLOP SMP UP 0 0 VLOG VLOG UPQ sky130_fd_sc_hd__dfxtp_1
+XLDEC DECIDED 0 0 VDD VDD DECL sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save v(up) v(upq) v(strobe) v(vdd) i(vdd) v(lx) v(xdut.gl) v(xdut.gn) v(xdut.clrn)
+save v(up) v(upq) v(strobe) v(decided) v(vdd) i(vdd) v(lx) v(xdut.gl) v(xdut.gn) v(xdut.clrn)
 let gain = 0
 let zcs_nW = 0
 let low = 0
@@ -59,6 +60,7 @@ let step = 0
 let threshold = 0
 let threshold_sto = 0
 let delay_ns = 0
+let decided_ns = 0
 let sign = -1
 
 * attenuation from the PMOS phase, and supply energy over one frame with
@@ -130,6 +132,12 @@ while sign < 2
     meas tran up_max max v(up) from=10.95u to=14.99u
     meas tran up_clear find v(up) at=15.5u
     meas tran up_sampled find v(upq) at=15.5u
+    meas tran t_decided when v(decided)=vmid rise=1 from=10.9u
+    meas tran decided_clear find v(decided) at=15.5u
+    if decided_clear > vmid
+      echo "error: DECIDED not cleared after STROBE"
+      quit 1
+    end
     if sign > 0
       meas tran t_out when v(up)=vmid rise=1 from=10.9u
       if (vup < vmid) | (up_min < vmid) | (up_sampled < vmid)
@@ -151,12 +159,16 @@ while sign < 2
     if delay > delay_ns
       let delay_ns = delay
     end
+    let delay = 1e9*(t_decided - t_strobe)
+    if delay > decided_ns
+      let decided_ns = delay
+    end
     destroy all
     let path = path + 1
   end
   let sign = sign + 2
 end
 
-print offset_mV offset_sto_mV delay_ns gain zcs_nW
+print offset_mV offset_sto_mV delay_ns decided_ns gain zcs_nW
 .endc
 .end

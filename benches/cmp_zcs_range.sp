@@ -42,7 +42,7 @@ RLX  LXS LX 5
 CLX  LX  0  12p
 
 * device under test and its load
-XDUT LX VIN VOUT VSTO SEL RST STROBE UP VOUT 0 cmp_zcs
+XDUT LX VIN VOUT VSTO SEL RST STROBE UP DECIDED VOUT 0 cmp_zcs
 XLOAD UP 0 0 VOUT VOUT UPL sky130_fd_sc_hd__buf_1
 
 * ---------------------------------------------------------------------------

@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------
 * Junction rule for every MOSFET: ad = as = 0.29*W, pd = ps = 2*W + 0.58.
 
-.subckt cmp_zcs LX VIN VOUT VSTO SEL RST STROBE UP VDD VSS
+.subckt cmp_zcs LX VIN VOUT VSTO SEL RST STROBE UP DECIDED VDD VSS
 
 * ---------------------------------------------------------------------------
 * Switch sequencing
@@ -113,5 +113,11 @@ XSRB CLRN Q    RSTB VSS VSS VDD VDD QB sky130_fd_sc_hd__nand3_1
 * The latch holds it through QB.
 XBUF  SETN QB VSS VSS VDD VDD UP sky130_fd_sc_hd__nand2_2
 XTWIN Q  VSS VSS VDD VDD QLOAD sky130_fd_sc_hd__inv_1
+
+* decision made
+* DECIDED rises once either side of the StrongARM has fallen through its
+* first inverter, which is after regeneration, and it clears with the
+* precharge. The one-shot closes the damping switch on it.
+XDEC  SETN CLRN VSS VSS VDD VDD DECIDED sky130_fd_sc_hd__nand2_1
 
 .ends cmp_zcs

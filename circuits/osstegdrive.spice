@@ -17,10 +17,10 @@ xdrivers NON PON SEL DAMP GN GPO GPS GD NOFF VDD_DRV VSS drivers
 * on-time generator
 xoneshot FIRE NCODE0 NCODE1 NCODE2 NCODE3 NCODE4
 + PCODE0 PCODE1 PCODE2 PCODE3 PCODE4 PCODE5 PCODE6
-+ BIAS_EN START NOFF NON PON STROBE DAMP VDD_OS VSS oneshot
++ BIAS_EN START DECIDED NOFF NON PON STROBE DAMP VDD_OS VSS oneshot
 
 * comparators and divider
-xzcs LX VIN VOUT VSTO SEL ZRST STROBE UP VDD_CMP VSS cmp_zcs
+xzcs LX VIN VOUT VSTO SEL ZRST STROBE UP DECIDED VDD_CMP VSS cmp_zcs
 xdivider VDD_DIV DIV_EN VDIV VSS divider
 xcmp_out VDIV VREF CMP_CLK HI VDD_CMP VSS cmp_out
 
@@ -40,6 +40,7 @@ CWNON    NON    VSS 5f
 CWPON    PON    VSS 5f
 CWNOFF   NOFF   VSS 5f
 CWDAMP   DAMP   VSS 5f
+CWDEC    DECIDED VSS 10f
 
 .ends osstegdrive_core
 

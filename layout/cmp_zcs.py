@@ -250,7 +250,7 @@ ROW = [
     ("XIA", "inv_1", False), ("XIA2", "inv_1", False), ("XSRA", "nand2_1", True),
     ("XSRB", "nand3_1", False), ("XIB2", "inv_1", True), ("XIB", "inv_1", True),
     ("", TAP_CELL, False), ("XBUF", "nand2_2", False), ("XTWIN", "inv_1", False),
-    ("", TAP_CELL, False),
+    ("XDEC", "nand2_1", False), ("", TAP_CELL, False),
 ]
 
 # first inverters after OA and OB, drawn in place of an inv_1 (see custom_inverter)
@@ -332,6 +332,7 @@ SOUTH      = 39.6   # via2 height of the lines that drop into the StrongARM
 SETN_TRACK = ROW_Y - 1.65
 Q_TRACK    = ROW_Y - 1.2
 QB_TRACK   = ROW_Y - 0.75
+CLRN_TRACK = ROW_Y + 4.0
 
 # met1 jumpers between neighbouring pins: net, from, to
 JUMPERS = [
@@ -356,6 +357,7 @@ SOUTH_PINS = [
     (("XRB2", "Y"), SOUTH), (("XSD2", "Y"), SOUTH), (("XIA", "A"), SOUTH), (("XIB", "A"), SOUTH),
     (("XSRA", "Y"), Q_TRACK), (("XSRB", "B"), Q_TRACK), (("XTWIN", "A"), Q_TRACK),
     (("XBUF", "B"), QB_TRACK), (("XBUF", "A"), SETN_TRACK), (("XIA2", "Y"), SETN_TRACK),
+    (("XDEC", "A"), SETN_TRACK),
     (("XGOUT", "Y"), 33.785), (("XGST", "Y"), 34.365),
     (("XID1", "Y"), 33.785),
 ]
@@ -364,7 +366,8 @@ SOUTH_PINS = [
 def draw_logic(c):
     pin = place_row(c)
     used = {p for _, a, b in JUMPERS for p in (a, b)} | {p for p, _ in NORTH + SOUTH_PINS}
-    used |= {("XSTB", "A"), ("XBUF", "Y"), ("XTWIN", "Y"), ("XGST", "A"), ("XSTI", "A"), ("XSRA", "B")}
+    used |= {("XSTB", "A"), ("XBUF", "Y"), ("XTWIN", "Y"), ("XGST", "A"), ("XSTI", "A"), ("XSRA", "B"),
+             ("XDEC", "B"), ("XDEC", "Y")}
     for name, key in used:
         pin_pad(c, *pin(name, key))
     for _, a, b in JUMPERS:
@@ -396,6 +399,7 @@ def draw_logic(c):
     stub(c, gstob_x, ROW_Y + 0.85, 34.365)
     stub(c, pin("XSTB", "A")[0], ROW_Y + 1.19, ROW_Y + 4.5, track=False)     # STROBE
     stub(c, pin("XBUF", "Y")[0], ROW_Y + 1.19, ROW_Y + 4.5, track=False)     # UP
+    stub(c, pin("XDEC", "Y")[0], ROW_Y + 1.19, ROW_Y + 4.5, track=False)     # DECIDED
     stub(c, pin("XRB1", "Y")[0], ROW_Y + 1.19, TRACK_Y["RSTB"])         # RSTB to its resistor
     eval_x = AXIS - 7.78
     stub(c, eval_x, ROW_Y + 1.19, SOUTH, track=False)
@@ -411,8 +415,14 @@ def draw_logic(c):
     q = [pin("XSRA", "Y")[0], pin("XTWIN", "A")[0]]
     c.box("met1", q[0] - 0.16, Q_TRACK - 0.13, q[1] + 0.16, Q_TRACK + 0.13)
     c.box("met1", qb_x - 0.16, QB_TRACK - 0.13, pin("XBUF", "B")[0] + 0.16, QB_TRACK + 0.13)
-    setn = [pin("XIA2", "Y")[0], pin("XBUF", "A")[0]]
+    setn = [pin("XIA2", "Y")[0], pin("XDEC", "A")[0]]
     c.box("met1", setn[0] - 0.16, SETN_TRACK - 0.13, setn[1] + 0.16, SETN_TRACK + 0.13)
+
+    # CLRN over the row to the decision gate
+    clrn = [pin("XIB2", "Y"), pin("XDEC", "B")]
+    for x, y in clrn:
+        stub(c, x, y, CLRN_TRACK)
+    c.box("met1", clrn[0][0] - 0.16, CLRN_TRACK - 0.13, clrn[1][0] + 0.16, CLRN_TRACK + 0.13)
     return pin
 
 
@@ -521,6 +531,7 @@ def draw_cmp_zcs(layout):
         ("RST", "met1", 10.5, TRACK_Y["t1"]),
         ("STROBE", "met2", pin("XSTB", "A")[0], ROW_Y + 4.3),
         ("UP", "met2", pin("XBUF", "Y")[0], ROW_Y + 4.3),
+        ("DECIDED", "met2", pin("XDEC", "Y")[0], ROW_Y + 4.3),
         ("VDD", "met1", 10.0, ROW_Y + 2.72), ("VSS", "met1", 10.0, ROW_Y),
         ("RSTB", "met1", 15.0, TRACK_Y["t2"]), ("GRES", "met2", 20.0, 27.635),
         ("RC1", "met1", 0.0, TRACK_Y["RC1"]), ("RSTD1B", "met1", 0.0, TRACK_Y["RSTD1B"]),
