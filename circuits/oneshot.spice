@@ -4,16 +4,19 @@
 * Junction rule for every MOSFET: ad = as = 0.29*W, pd = ps = 2*W + 0.58.
 
 .subckt oneshot FIRE NCODE0 NCODE1 NCODE2 NCODE3 NCODE4 PCODE0 PCODE1 PCODE2
-+ PCODE3 PCODE4 PCODE5 PCODE6 BIAS_EN START NOFF NON PON STROBE DAMP VDD VSS
++ PCODE3 PCODE4 PCODE5 PCODE6 BIAS_EN START DECIDED NOFF NON PON STROBE DAMP VDD VSS
 
 * ---------------------------------------------------------------------------
 * Threshold
 * ---------------------------------------------------------------------------
-* VTH is half the rail, taken by charge sharing when BIAS_EN rises, so the
+* VTH is half the rail, taken by charge sharing when BIAS rises, so the
 * block draws no static current. XCHG opens first and XSHARE closes last.
-XENB   BIAS_EN VSS VSS VDD VDD ENB            sky130_fd_sc_hd__inv_1
+* BIAS stays high while a packet runs, so a BIAS_EN cleared by a reset in
+* mid-packet cannot lose the threshold.
+XBIAS  BIAS_EN RUN VSS VSS VDD VDD BIAS       sky130_fd_sc_hd__or2_1
+XENB   BIAS    VSS VSS VDD VDD ENB            sky130_fd_sc_hd__inv_1
 XEND   ENB     VSS VSS VDD VDD END            sky130_fd_sc_hd__inv_1
-XCHG   VHALF BIAS_EN VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, 1 nA leak at 70 C otherwise
+XCHG   VHALF BIAS    VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, 1 nA leak at 70 C otherwise
 XCLR   VTH   ENB     VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties XCB
 XSHARE VHALF END     VTH   VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ passes mid-rail at 1.4 V, 0 C
 XCA    VHALF VSS     sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 $ 200 fF, 1 mV of injection
@@ -90,22 +93,37 @@ XPEN   PTS   PON     VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 XPHLD  PCMP  PON     VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds PCMP high when off
 
 * ---------------------------------------------------------------------------
+* Packet hold
+* ---------------------------------------------------------------------------
+* RUN stands for FIRE inside the block. HOLD keeps it high when FIRE falls
+* before DAMP, so a packet once begun always finishes. HOLD is charge on a
+* capacitor, which starts empty at power-up, and it is pulled low only
+* while FIRE is low and DAMP high, that is between packets.
+XFIB   FIRE   VSS VSS VDD VDD FIREB           sky130_fd_sc_hd__inv_1
+XHSET  HOLD   FIREB   VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, sets HOLD within FIRE's first ns
+XHCLA  HOLD   FIREB   HCLR  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XHCLB  HCLR   DAMP    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against leakage while HOLD keeps a packet
+XCHD   HOLD   VSS     sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, as the done flags
+XRUNB  FIRE   HOLD    VSS VSS VDD VDD RUNB    sky130_fd_sc_hd__nor2_1
+XRUN   RUNB   VSS VSS VDD VDD RUN             sky130_fd_sc_hd__inv_1
+
+* ---------------------------------------------------------------------------
 * Sequencer
 * ---------------------------------------------------------------------------
 * done flags
 * Each flag is charge on a capacitor, pulled low at the trip and raised
-* again while FIRE is low. A static latch here can land in its other state
+* again while RUN is low. A static latch here can land in its other state
 * when the simulator takes one long step across a trip. Only NMOS devices
 * are off across the rail between packets, because pfet_01v8 leaks nA at
 * 70 C.
 XNSQ   NCMP   VSS VSS VDD VDD NTRIP          sky130_fd_sc_hd__inv_1
 XPSQ   PCMP   VSS VSS VDD VDD PTRIP          sky130_fd_sc_hd__inv_1
 XNDS   NDONEB NTRIP   VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the flag in 0.1 ns
-XNDR   NDONEB FIRE    VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, leaks 0.2 nA at 70 C
+XNDR   NDONEB RUN     VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, leaks 0.2 nA at 70 C
 XCND   NDONEB VSS     sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, droops under 0.1 V in a packet
 XNDN   NDONEB VSS VSS VDD VDD NDONE          sky130_fd_sc_hd__inv_1
 XPDS   PDONEB PTRIP   VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XNDS
-XPDR   PDONEB FIRE    VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XNDR
+XPDR   PDONEB RUN     VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XNDR
 XCPD   PDONEB VSS     sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ equal to XCND
 XPDN   PDONEB VSS VSS VDD VDD PDONE          sky130_fd_sc_hd__inv_1
 
@@ -133,13 +151,19 @@ XS2N   LATE2B SLOW2   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=
 XS2P   LATE2B SLOW2   VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ threshold 0.4 of the rail
 XL2    LATE2B VSS VSS VDD VDD LATE2          sky130_fd_sc_hd__inv_1
 
-* strobe and damping
-* DAMP waits for STROBE itself to fall, so the damping switch never closes
-* while the comparator decides.
+* strobe
 XSTR   LATE1B LATE2   VSS VSS VDD VDD STROBE sky130_fd_sc_hd__nor2_1
 XSTRB  STROBE VSS VSS VDD VDD STROBEB        sky130_fd_sc_hd__inv_1
+
+* damping
+* DAMP rises as soon as the ZCS comparator has decided, which it flags on
+* DECIDED, because LX rings below ground within tens of ns of the PMOS
+* opening. The end of STROBE closes the damping switch if no decision came.
+XDDS   DECB   DECIDED VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XNDS
+XDDR   DECB   RUN     VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XNDR
+XCDD   DECB   VSS     sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ equal to XCND
 XDONE  LATE2  STROBEB VSS VSS VDD VDD DONEB  sky130_fd_sc_hd__nand2_1
-XDAMP  FIRE   DONEB   VSS VSS VDD VDD DAMP   sky130_fd_sc_hd__nand2_1
+XDAMP  RUN    DONEB   DECB VSS VSS VDD VDD DAMP sky130_fd_sc_hd__nand3_1
 
 * estimated wire loads
 CWNR   NRAMP  VSS 5f
