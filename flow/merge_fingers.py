@@ -7,15 +7,17 @@
 Magic extracts every finger of a wide switch as a device of its own, and
 2,000 BSIM4 instances double the converter's run time. Fingers with the
 same model, length, gate, bulk and pair of source and drain nets become one
-device of summed width, nf and junction geometry, as the schematic has
-them. Every other line is kept as it is.
+device of summed width and nf, as the schematic has them, with each
+junction's area and perimeter summed on its own net. Devices and capacitors
+whose terminals all sit on one net are left out. Every other line is kept as
+it is.
 """
 import re
 import sys
 from pathlib import Path
 
 MOSFET = re.compile(r"sky130_fd_pr__[np]fet_\w+", re.I)
-SUMMED = ["w", "ad", "as", "pd", "ps"]
+DEVICE = re.compile(r"sky130_fd_pr__\w+", re.I)
 
 
 class NetlistError(Exception):
@@ -48,10 +50,25 @@ def parameters(words):
     return values
 
 
+def shorted(words):
+    """True for a kit device or a capacitor whose terminals all sit on one net."""
+    if words[0][:1].upper() == "C" and len(words) >= 4:
+        return words[1] == words[2]
+    if words[0][:1].upper() not in "XM":
+        return False
+    for index, word in enumerate(words[1:], 1):
+        if DEVICE.fullmatch(word):
+            pins = words[1:index]
+            return len(pins) >= 2 and len(set(pins)) == 1
+    return False
+
+
 def merge(text):
     out, groups, order = [], {}, []
     for line in logical_lines(text):
         words = line.split()
+        if words and shorted(words):
+            continue
         is_mos = (len(words) >= 6 and words[0][:1].upper() in "XM"
                   and MOSFET.fullmatch(words[5]) is not None)
         if not is_mos:
@@ -69,21 +86,32 @@ def merge(text):
         key = (model.lower(), round(values["l"], 6), gate, bulk, frozenset((drain, source)))
         if key not in groups:
             groups[key] = {"name": name, "pins": (drain, gate, source, bulk), "model": model,
-                           "l": values["l"], "nf": 0, **{k: 0.0 for k in SUMMED}}
+                           "l": values["l"], "nf": 0, "w": 0.0, "area": {}, "perimeter": {}}
             order.append(key)
         group = groups[key]
         group["nf"] += int(values.get("nf", 1))
-        for k in SUMMED:
-            group[k] += values.get(k, 0.0)
+        group["w"] += values["w"]
+
+        # junctions stay with their own net, whichever end a finger calls drain
+        for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
+            group["area"][net] = group["area"].get(net, 0.0) + values.get(area, 0.0)
+            group["perimeter"][net] = group["perimeter"].get(net, 0.0) + values.get(perimeter, 0.0)
     if order:
         raise NetlistError("devices after the last .ends")
     return "\n".join(out) + "\n"
 
 
 def device_line(group):
-    sizes = " ".join(f"{k}={group[k]:.6g}" for k in SUMMED)
-    return (f"{group['name']} {' '.join(group['pins'])} {group['model']} "
-            f"l={group['l']:.6g} nf={group['nf']} {sizes}")
+    drain, gate, source, bulk = group["pins"]
+    area, perimeter = group["area"], group["perimeter"]
+    # A device with both ends on one net carries all its junction on the drain.
+    other = 0.0 if source == drain else None
+    sizes = {"w": group["w"],
+             "ad": area[drain], "as": area[source] if other is None else other,
+             "pd": perimeter[drain], "ps": perimeter[source] if other is None else other}
+    text = " ".join(f"{k}={v:.6g}" for k, v in sizes.items())
+    return (f"{group['name']} {drain} {gate} {source} {bulk} {group['model']} "
+            f"l={group['l']:.6g} nf={group['nf']} {text}")
 
 
 def main(source, target):
