@@ -32,7 +32,7 @@ START_RAIL       = 1.495
 VIN_BAND         = 0.010            # V, start settled within this of steady state
 STRETCH_SOURCE   = 0.300            # V
 
-DRAWN = ["power_stage", "drivers", "cmp_zcs"]
+DRAWN = ["power_stage", "drivers", "cmp_zcs", "cmp_out", "divider"]
 
 
 def environment():
@@ -134,6 +134,7 @@ def main():
         figures[f"vin_{tag}_mV"] = state.v_in * 1e3
         figures[f"pnet_{tag}_uW"] = state.p_net * 1e6
         figures[f"share_out_{tag}"] = state.share_out
+        figures[f"share_clamped_{tag}"] = int(state.share_clamped)
         figures[f"izcs_{tag}_pct"] = 100 * max(state.share_off.values())
         note(f"steady {v_sto} V: VIN {state.v_in * 1e3:.1f} mV, codes {state.code_out}/"
              f"{state.code_sto}, share {state.share_out:.2f}, net {state.p_net * 1e6:.3f} uW")
@@ -145,6 +146,7 @@ def main():
     weak = with_source(parts, STRETCH_SOURCE)
     stretch = steady_state(corner, 1.0, parts=weak)
     figures["eff300_pct"] = stretch.efficiency(weak)
+    figures["share_clamped_300"] = int(stretch.share_clamped)
     figures["vin300_mV"] = stretch.v_in * 1e3
     note(f"300 mV source: VIN {stretch.v_in * 1e3:.1f} mV, codes {stretch.code_out}/"
          f"{stretch.code_sto}, net {stretch.p_net * 1e9:.1f} nW")

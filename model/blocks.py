@@ -96,21 +96,25 @@ BIAS_LEAD  = 5e-6       # BIAS_EN ahead of FIRE, as in the frame
 FIRE_WIDTH = 2.8e-6     # long enough for the slowest NON, PON and STROBE
 FIRE_GAP   = 0.5e-6     # codes change while FIRE and BIAS_EN are low
 FIRE_SLOT  = BIAS_LEAD + FIRE_WIDTH + FIRE_GAP
+IDLE_SPAN  = 3e-6       # quiet lead before the first slot
+IDLE_WINDOW = (1e-6, 2.9e-6)
+IDLE_SAMPLES = 5        # least samples in the idle window
 
 
 def oneshot_deck(netlist, header, rail, sweep, codes, fixed, start=False):
-    """Fire the one-shot once per code, each with its own BIAS_EN window.
+    """Fire the one-shot once per code, each with its own BIAS_EN window,
+    after a quiet lead in which its idle current is taken.
 
     sweep is 'ncode' or 'pcode'; fixed is the other code.
     """
     count = len(codes)
-    stop = count * FIRE_SLOT
+    stop = IDLE_SPAN + count * FIRE_SLOT
     kit = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1"]
     lines = [f"one-shot {sweep} table", header, cells_text(netlist, kit),
              f"VSUP vdd 0 {rail}",
              "VM_OS vdd vdd_os 0",
-             f"VEN  en_s 0 PULSE(0 {rail} {FIRE_GAP:.9g} 1n 1n {BIAS_LEAD + FIRE_WIDTH:.9g} {FIRE_SLOT:.9g})",
-             f"VFIR fire_s 0 PULSE(0 {rail} {FIRE_GAP + BIAS_LEAD:.9g} 1n 1n {FIRE_WIDTH:.9g} {FIRE_SLOT:.9g})",
+             f"VEN  en_s 0 PULSE(0 {rail} {IDLE_SPAN + FIRE_GAP:.9g} 1n 1n {BIAS_LEAD + FIRE_WIDTH:.9g} {FIRE_SLOT:.9g})",
+             f"VFIR fire_s 0 PULSE(0 {rail} {IDLE_SPAN + FIRE_GAP + BIAS_LEAD:.9g} 1n 1n {FIRE_WIDTH:.9g} {FIRE_SLOT:.9g})",
              "XBEN en_s 0 0 vdd vdd bias_en sky130_fd_sc_hd__buf_2",
              "XBFI fire_s 0 0 vdd vdd fire sky130_fd_sc_hd__buf_2"]
 
@@ -119,7 +123,7 @@ def oneshot_deck(netlist, header, rail, sweep, codes, fixed, start=False):
     for bit in range(width):
         points = ["0", f"{rail if (codes[0] >> bit) & 1 else 0}"]
         for index in range(1, count):
-            at = index * FIRE_SLOT + FIRE_GAP / 4
+            at = IDLE_SPAN + index * FIRE_SLOT + FIRE_GAP / 4
             before = rail if (codes[index - 1] >> bit) & 1 else 0
             after = rail if (codes[index] >> bit) & 1 else 0
             points += [f"{at:.9g}", f"{before}", f"{at + 1e-9:.9g}", f"{after}"]
@@ -135,7 +139,7 @@ def oneshot_deck(netlist, header, rail, sweep, codes, fixed, start=False):
         pcode = [f"sweep{bit}" for bit in range(7)]
 
     lines += [
-        f"XDUT fire {' '.join(ncode)} {' '.join(pcode)} bias_en {'vdd' if start else '0'}",
+        f"XDUT fire {' '.join(ncode)} {' '.join(pcode)} bias_en {'vdd' if start else '0'} 0",
         "+ noff non pon strobe damp vdd_os 0 oneshot",
         "* MN gate sense stand-in",
         "XSEN non 0 0 vdd vdd non_b sky130_fd_sc_hd__inv_1",
@@ -196,15 +200,23 @@ def oneshot_run(netlist, header, rail, sweep, codes, fixed, folder, name, start=
             raise measure.MeasureError(f"{name}: no STROBE after PON at {fall}")
         delays.append(float(later[0] - fall))
 
-    energies, idles = [], []
+    energies = []
     for index in range(len(codes)):
-        begin = index * FIRE_SLOT
+        begin = IDLE_SPAN + index * FIRE_SLOT
         energies.append(rail * measure.integral(time, wave["i(vm_os)"], begin + FIRE_GAP * 0.9,
                                                 min(begin + FIRE_SLOT, time[-1])))
-        if index:
-            idles.append(measure.average(time, wave["i(vm_os)"], begin + FIRE_GAP * 0.6,
-                                         begin + FIRE_GAP * 0.95))
-    return OneshotRun(widths, max(delays), max(energies), float(np.median(idles)) if idles else 0.0)
+    idle = idle_current(time, wave["i(vm_os)"], IDLE_WINDOW)
+    return OneshotRun(widths, max(delays), max(energies), idle)
+
+
+def idle_current(time, current, window, least=IDLE_SAMPLES):
+    """Mean current over a quiet window, which must hold at least least samples."""
+    start, stop = window
+    inside = np.count_nonzero((time >= start) & (time <= stop))
+    if inside < least:
+        raise measure.MeasureError(f"{inside} samples in the idle window {start} to {stop}, "
+                                   f"fewer than {least}")
+    return measure.average(time, current, start, stop)
 
 
 def oneshot_table(netlist, header, rail, sweep, codes, fixed, folder, name, start=False):
@@ -598,7 +610,7 @@ def cmp_zcs_deck(netlist, header, rail, v_in, v_sto, path, parts):
         f"+ 10.95u {{0.3*({node} + dlx) + {0.7 * v_in}}}  11u {v_in})",
         "RLX  lxs lx 5",
         "CLX  lx  0  12p",
-        "XDUT lx vin vdd vsto sel rst strobe up vdd 0 cmp_zcs",
+        "XDUT lx vin vdd vsto sel rst strobe up decided vdd 0 cmp_zcs",
         ".option reltol=1e-4 method=gear",
         *control([
             "save v(up) i(vdd)",
@@ -651,7 +663,7 @@ def cmp_zcs_noise_deck(netlist, header, rail, v_in, parts):
         f"VLX   lxs  0 {v_in}",
         "RLX   lxs lx 5",
         "CLX   lx  0 12p",
-        "XDUT lx vin vdd vsto sel rst strobe up vdd 0 cmp_zcs",
+        "XDUT lx vin vdd vsto sel rst strobe up decided vdd 0 cmp_zcs",
         *control(["noise v(xdut.gl, xdut.gn) VVINS dec 10 1 1e11",
                   "setplot noise2", "print onoise_total"]),
     ]
@@ -775,8 +787,17 @@ def logic_run(setup, netlist_path, codes, rail=None, ncode=13):
     fires = fires[(fires > active[0]) & (fires < idle[1])]
     if len(fires) != 1 or abs(fires[0] - FIRST_FIRE) > CLOCK_PERIOD / 4:
         raise measure.MeasureError(f"logic run: FIRE at {list(fires)}, expected {FIRST_FIRE}")
-    energy_active = -rail * measure.integral(wave["time"], wave["i(vdd)"], *active)
-    energy_cycle = -rail * measure.integral(wave["time"], wave["i(vdd)"], *idle) / IDLE_CYCLES
-    cycles = setup.parts.frame / CLOCK_PERIOD
-    active_cycles = ACTIVE_CYCLES[1] - ACTIVE_CYCLES[0]
-    return (energy_active + (cycles - active_cycles) * energy_cycle) * setup.parts.frame_rate
+    return frame_power(wave["time"], -wave["i(vdd)"], rail, active, idle, setup.parts.frame)
+
+
+def frame_power(time, current, rail, active, idle, frame):
+    """Supply power over a frame built from one active window and plain cycles.
+
+    current is drawn from the rail. The idle window holds IDLE_CYCLES plain
+    clock cycles, and the rest of the frame is taken as more of them.
+    """
+    energy_active = rail * measure.integral(time, current, *active)
+    energy_cycle = rail * measure.integral(time, current, *idle) / IDLE_CYCLES
+    cycles = frame / CLOCK_PERIOD
+    active_cycles = (active[1] - active[0]) / CLOCK_PERIOD
+    return (energy_active + (cycles - active_cycles) * energy_cycle) / frame

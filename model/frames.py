@@ -40,7 +40,7 @@ class StartController(TodayController):
     """The start mode after a reset with COLD high.
 
     Each path starts from a short pair of on-times and lets them grow: UP
-    adds two PMOS codes, or takes a unit off the start length once the code
+    adds one PMOS code, or takes a unit off the start length once the code
     is at its top; no UP adds a unit to the start length, until the length
     reaches the trimmed NMOS on-time and the path leaves the start mode.
     Below BASE_UNITS the one-shot runs with START high and the binary
@@ -77,7 +77,7 @@ class StartController(TodayController):
         if not self.starting[path]:
             super().update(path, up)
         elif up and self.codes[path] < CODE_MAX:
-            self.codes[path] = min(CODE_MAX, self.codes[path] + 2)
+            self.codes[path] += 1
         elif up:
             self.lengths[path] = max(0, self.lengths[path] - 1)
         elif self.lengths[path] >= self.end:

@@ -29,6 +29,7 @@ class SteadyState:
     share_off:   dict = field(default_factory=dict)      # path: worst share of peak
 
     charge_in:   float = 0.0    # C, mean charge a packet
+    share_clamped: bool = False  # the load wants more than every packet to the rail
 
     def v_in_after(self, parts, elapsed):
         """Input on its sawtooth, elapsed seconds after a packet.
@@ -150,22 +151,23 @@ def steady_state(corner, v_sto, parts=None, t_n=None, codes=None, iterations=5):
             control = {path: corner.control_energy(path, v_sto) for path in packets}
             denominator = to_rail["out"] - to_rail["sto"] - control["out"] + control["sto"]
             wanted = load / frame_rate + control["sto"] - to_rail["sto"]
-            share = min(1.0, max(0.0, wanted / denominator)) if denominator > 0 else 1.0
+            clamped = denominator <= 0 or wanted > denominator
+            share = 1.0 if clamped else max(0.0, wanted / denominator)
             charge = (share * _mean(packets["out"], "charge_in")
                       + (1 - share) * _mean(packets["sto"], "charge_in"))
-            return share, charge, packets
+            return share, charge, packets, clamped
 
         low, high = 0.02, parts.voc * 0.98
         for _ in range(30):
             middle = (low + high) / 2
-            share, charge, _ = mix(middle)
+            share, charge, _, _ = mix(middle)
             if (parts.voc - middle) / parts.r_source > frame_rate * charge:
                 low = middle
             else:
                 high = middle
         v_in = (low + high) / 2
 
-    share, charge, packets = mix(v_in)
+    share, charge, packets, clamped = mix(v_in)
     weights = {"out": share, "sto": 1 - share}
     p_out = frame_rate * (share * (_mean(packets["out"], "energy_node")
                                    + _mean(packets["out"], "energy_rail"))
@@ -186,7 +188,7 @@ def steady_state(corner, v_sto, parts=None, t_n=None, codes=None, iterations=5):
         v_in=v_in, v_out=v_out - sag / 2, v_sto=v_sto, share_out=share,
         i_peak=float(np.mean([p.i_peak for path in packets for p in packets[path]])),
         code_out=codes["out"], code_sto=codes["sto"], p_source=p_source, p_out=p_out,
-        p_sto=p_sto, p_ctrl=p_ctrl, losses=losses, charge_in=charge)
+        p_sto=p_sto, p_ctrl=p_ctrl, losses=losses, charge_in=charge, share_clamped=clamped)
     for path in packets:
         state.zero_code[path] = zero_current_code(corner, path, v_in, v_out, v_sto, t_n)
         worst = max(packets[path], key=lambda p: abs(p.i_off))

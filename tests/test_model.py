@@ -2,7 +2,7 @@
 # test_model.py  Known-answer tests of the converter model
 # ---------------------------------------------------------------------------
 import sys
-from dataclasses import replace
+from dataclasses import asdict, replace
 from pathlib import Path
 
 import numpy as np
@@ -218,7 +218,7 @@ def test_start_controller_first_pairs_and_lengths():
 def test_start_controller_grows_both_ways_and_hands_over():
     controller = frames.StartController(start_corner(), init_sto=0)
     controller.update("sto", True)
-    assert controller.codes["sto"] == 2 and controller.lengths["sto"] == 0
+    assert controller.codes["sto"] == 1 and controller.lengths["sto"] == 0
     controller.update("sto", False)
     assert controller.lengths["sto"] == 1
     controller.codes["sto"] = 126
@@ -318,3 +318,62 @@ def test_zero_current_code_lies_at_the_reset():
     before = steady.path_packet(model, "out", code - 1, state.v_in, 1.5, 1.0)
     after = steady.path_packet(model, "out", code, state.v_in, 1.5, 1.0)
     assert before.i_off > 0 >= after.i_off
+
+
+# ---------------------------------------------------------------------------
+# Control energy and power
+# ---------------------------------------------------------------------------
+def test_control_energy_adds_every_block_once():
+    # 2 + 0.3 + 9 + 2.4 pJ of blocks, 20 or 30 pJ of gate drive, and
+    # 1 + 30 + 0.1 nW for 320 us
+    node = corner()
+    standing = (1e-9 + 30e-9 + 1e-10) * PARTS.frame
+    assert node.control_energy("out", 1.0) == pytest.approx(13.7e-12 + 20e-12 + standing)
+    assert node.control_energy("sto", 1.0) == pytest.approx(13.7e-12 + 30e-12 + standing)
+    leaky = corner(leakage=[[0.8, 1.4], [1e-10, 7e-10]])
+    assert leaky.control_energy("out", 1.1) == pytest.approx(
+        node.control_energy("out", 1.1) + 3e-10 * PARTS.frame)
+
+
+def test_net_power_takes_control_power_off():
+    state = steady.SteadyState(v_in=0.3, v_out=1.5, v_sto=1.0, share_out=0.3, i_peak=9.7e-3,
+                               code_out=20, code_sto=40, p_source=4.4e-6, p_out=1.5e-6,
+                               p_sto=2.2e-6, p_ctrl=0.2e-6)
+    assert state.p_net == pytest.approx(3.5e-6)
+    assert state.efficiency(PARTS) == pytest.approx(100 * 3.5 / 4.5)
+
+
+def test_steady_state_control_power_is_the_mix_of_both_paths():
+    node = corner()
+    state = steady.steady_state(node, 1.0)
+    expected = PARTS.frame_rate * (state.share_out * node.control_energy("out", 1.0)
+                                   + (1 - state.share_out) * node.control_energy("sto", 1.0))
+    assert state.p_ctrl == pytest.approx(expected)
+    assert not state.share_clamped
+
+
+def test_steady_state_flags_a_rail_share_held_at_one():
+    heavy = replace(PARTS, p_load=20e-6)
+    state = steady.steady_state(corner(parts=asdict(heavy)), 1.0)
+    assert state.share_out == 1.0
+    assert state.share_clamped
+
+
+def test_frame_power_of_known_windows():
+    # 8 uA for the 40 us active window, then 1 uA: a frame of 32 cycles
+    # holds 4 active and 28 plain cycles
+    time = np.linspace(0, 100e-6, 100001)
+    active, idle = (10e-6, 50e-6), (50e-6, 90e-6)
+    current = np.where((time >= 10e-6) & (time < 50e-6), 8e-6, 1e-6)
+    power = blocks.frame_power(time, current, 1.5, active, idle, 320e-6)
+    assert power == pytest.approx(1.5 * (8e-6 * 4 + 1e-6 * 28) / 32, rel=1e-3)
+
+
+def test_idle_current_of_a_quiet_window():
+    time = np.linspace(0, 5e-6, 501)
+    current = np.where(time < 1e-6, 5e-6, 2e-9)
+    assert blocks.idle_current(time, current, (1.5e-6, 2.9e-6)) == pytest.approx(2e-9)
+    with pytest.raises(blocks.measure.MeasureError):
+        blocks.idle_current(time[::200], current[::200], (1.5e-6, 2.9e-6))
+    with pytest.raises(blocks.measure.MeasureError):
+        blocks.idle_current(time, current, (4.5e-6, 6e-6))
