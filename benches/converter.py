@@ -44,7 +44,7 @@ CONVERTER_OPTIONS = "reltol=1e-3 method=gear klu"
 CONTROL_PINS = ["drv", "os", "cmp", "div"]
 
 # blocks that are drawn, and so must reach the bench extracted
-DRAWN = ["power_stage", "drivers", "cmp_zcs"]
+DRAWN = ["power_stage", "drivers", "cmp_zcs", "cmp_out", "divider"]
 
 # lower plates of the damped decoupling capacitors, at ground in steady state
 DAMPING_NODES = ["xcore.dmpdrv", "xcore.dmpos", "xcore.dmpcmp", "xcore.dmpdiv",
@@ -76,11 +76,23 @@ def cells_text(env, extra=()):
 # ---------------------------------------------------------------------------
 # Converter decks
 # ---------------------------------------------------------------------------
-PROBES = ["v(vin)", "v(vout)", "v(vsto)", "v(lx)", "v(vdd)", "i(l1)",
+PROBES = ["v(vin)", "v(vout)", "v(vsto)", "v(lx)", "v(vdd)", "v(vss)", "i(l1)",
           "i(vm_out)", "i(vm_sto)", "i(vm_drv)", "i(vm_os)", "i(vm_cmp)", "i(vm_div)",
-          "v(fire)", "v(cmp_clk)", "v(zrst)", "v(sel)", "v(hi)", "v(up)",
-          "v(xcore.gpo)", "v(xcore.gps)", "v(xcore.strobe)", "v(vin_ext)",
-          "v(vout_ext)", "i(lpin1)"]
+          "v(fire)", "v(cmp_clk)", "v(zrst)", "v(sel)", "v(hi)", "v(up)", "v(decided)",
+          "v(xcore.gn)", "v(xcore.gpo)", "v(xcore.gps)", "v(xcore.gd)", "v(xcore.strobe)",
+          "v(vin_ext)", "v(vout_ext)", "i(lpin1)"]
+
+# terminals of each switch and of each driver's output stage
+DEVICES = {
+    "MN":   ["v(lx)", "v(xcore.gn)", "v(vss)"],
+    "MPO":  ["v(lx)", "v(xcore.gpo)", "v(vout)"],
+    "MPS":  ["v(lx)", "v(xcore.gps)", "v(vsto)", "v(vout)"],
+    "MD":   ["v(lx)", "v(xcore.gd)", "v(vin)", "v(vss)"],
+    "XGN3": ["v(xcore.gn)", "v(vdd)", "v(vss)"],
+    "XPO4": ["v(xcore.gpo)", "v(vdd)", "v(vss)"],
+    "XPS4": ["v(xcore.gps)", "v(vdd)", "v(vss)"],
+    "XGD1": ["v(xcore.gd)", "v(vdd)", "v(vss)"],
+}
 
 
 def converter_deck(env, header, state, ncode, codes, vout_start, stop, vvp, cold=False):
@@ -336,15 +348,19 @@ def main():
     corner.logic_power = p_logic
     model = steady_state(corner, env["vsto"])
 
+    packets = packets_of(wave, PARTS.v_rail)
     figures = measure.converter_figures(
-        wave, packets_of(wave, PARTS.v_rail), WINDOW_START, WINDOW_START + PACKETS * FRAME,
-        PARTS, p_logic, CONTROL_PINS)
+        wave, packets, WINDOW_START, WINDOW_START + PACKETS * FRAME,
+        PARTS, p_logic, CONTROL_PINS, devices=DEVICES)
+    figures["damp_margin_ns"] = 1e9 * measure.damping_margin(
+        wave, packets, PARTS.v_rail, "v(decided)", "v(up)", "v(xcore.gd)", "v(vin)")
     figures["codes_confirmed"] = int(out_ok) + int(sto_ok)
     if out_ok:
         figures["code_err_out"] = code_out - state.code_out
     if sto_ok:
         figures["code_err_sto"] = code_sto - state.code_sto
     figures["model_eff_pct"] = model.efficiency(PARTS)
+    figures["model_share_clamped"] = int(model.share_clamped)
     figures["model_err_pts"] = abs(figures["model_eff_pct"] - figures["eff_pct"])
     figures["model_vin_mV"] = settled.v_in * 1e3
     figures.update({

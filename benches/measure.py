@@ -269,9 +269,72 @@ def lx_until_strobe(wave, packets, rail):
     return highest
 
 
+def terminal_pairs(wave, devices, start, stop):
+    """Largest voltage across any two terminals of any device over [start, stop].
+
+    devices maps a device name to the columns of its terminals. Returns the
+    voltage and the device and pair that set it.
+    """
+    time = wave["time"]
+    _window(time, start, stop)
+    inside = (time >= start) & (time <= stop)
+    if not np.any(inside):
+        raise MeasureError(f"no sample between {start} and {stop}")
+    worst, where = -1.0, ""
+    for device, nodes in devices.items():
+        if len(nodes) < 2:
+            raise MeasureError(f"{device}: fewer than two terminals")
+        for index, first in enumerate(nodes):
+            for second in nodes[index + 1:]:
+                across = float(np.max(np.abs(wave[first][inside] - wave[second][inside])))
+                if across > worst:
+                    worst, where = across, f"{device} {first} to {second}"
+    return worst, where
+
+
+def damping_margin(wave, packets, rail, decided, up, gate, v_in, turn_on=0.2):
+    """Least time from the ZCS decision, and from UP where it rose, to the
+    damping switch's gate passing v_in + turn_on, over every packet."""
+    time = wave["time"]
+    half = rail / 2
+    decisions = crossings(time, wave[decided], half, "rise")
+    ups = crossings(time, wave[up], half, "rise")
+    opens = crossings(time, wave[gate] - wave[v_in], turn_on, "rise")
+    margins = []
+    for packet in packets:
+        span = (packet.fire, packet.fire + PACKET_SPAN)
+        decision = decisions[(decisions > span[0]) & (decisions < span[1])]
+        if len(decision) == 0:
+            raise MeasureError(f"packet at {packet.fire}: no ZCS decision")
+        latched = decision[0]
+        rose = ups[(ups > span[0]) & (ups < span[1])]
+        if len(rose):
+            latched = max(latched, rose[0])
+        closing = opens[(opens > span[0]) & (opens < span[1])]
+        if len(closing) == 0:
+            raise MeasureError(f"packet at {packet.fire}: the damping switch never closed")
+        margins.append(float(closing[0] - latched))
+    return min(margins)
+
+
+# columns that converter_figures reads
+CONVERTER_COLUMNS = ["v(vin_ext)", "i(l1)", "i(lpin1)", "v(vout)", "i(vm_out)", "v(vsto)",
+                     "i(vm_sto)", "v(vdd)", "v(vout_ext)", "v(zrst)", "v(lx)", "v(vin)",
+                     "v(vss)", "v(xcore.strobe)"]
+
+
 def converter_figures(wave, packets, start, stop, parts, p_logic, control_pins,
-                      expected_packets=8):
-    """Figures of an eight-packet run over the window [start, stop]."""
+                      expected_packets=8, devices=None):
+    """Figures of an eight-packet run over the window [start, stop].
+
+    devices, when given, maps each switch and driver stage to its terminal
+    columns for the largest terminal-pair voltage.
+    """
+    needed = CONVERTER_COLUMNS + [f"i(vm_{pin})" for pin in control_pins]
+    needed += [node for nodes in (devices or {}).values() for node in nodes]
+    missing = [name for name in needed if name not in wave]
+    if missing:
+        raise MeasureError(f"no column {', '.join(missing)}")
     time = wave["time"]
     duration = stop - start
     mean = lambda values: average(time, values, start, stop)            # noqa: E731
@@ -331,7 +394,11 @@ def converter_figures(wave, packets, start, stop, parts, p_logic, control_pins,
         "pctrl_nW": p_ctrl * 1e9,
         "lx_max_V": lx_peak,
         "lx_ring_mV": ring * 1e3,
+        "lx_min_V": extreme(time, wave["v(lx)"] - wave["v(vss)"], start, stop, "min"),
+        "lx_max_all_V": extreme(time, wave["v(lx)"] - wave["v(vss)"], start, stop, "max"),
     }
+    if devices:
+        figures["vpair_max_V"], _ = terminal_pairs(wave, devices, start, stop)
     for pin, power in p_blocks.items():
         figures[f"pctrl_{pin}_nW"] = power * 1e9
     figures["pctrl_logic_nW"] = p_logic * 1e9

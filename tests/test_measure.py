@@ -271,3 +271,159 @@ def test_lx_until_strobe_stops_at_each_strobe():
     assert second == pytest.approx(1.7, abs=1e-3)
     with pytest.raises(MeasureError):
         measure.lx_until_strobe(wave, [packet(fire=16e-6)], 1.5)
+
+
+# ---------------------------------------------------------------------------
+# Terminal pairs and damping
+# ---------------------------------------------------------------------------
+def pair_wave():
+    time = np.linspace(0, 10e-6, 1001)
+    return {"time": time,
+            "a": np.full_like(time, 1.5),
+            "b": np.interp(time, [0, 5e-6, 10e-6], [0.3, -0.4, 0.3]),    # 1.9 V from a at 5 us
+            "c": np.full_like(time, 0.0),
+            "d": np.interp(time, [0, 2e-6, 10e-6], [0.0, 1.7, 0.0])}     # 1.7 V from c at 2 us
+
+
+def test_terminal_pairs_finds_the_worst_in_either_order():
+    wave = pair_wave()
+    for devices in ({"one": ["a", "b"], "two": ["c", "d"]}, {"two": ["c", "d"], "one": ["a", "b"]}):
+        worst, where = measure.terminal_pairs(wave, devices, 0, 10e-6)
+        assert worst == pytest.approx(1.9, abs=1e-3)
+        assert where.startswith("one")
+    # only the window counts
+    worst, _ = measure.terminal_pairs(wave, {"one": ["a", "b"]}, 0, 1e-6)
+    assert worst == pytest.approx(1.2 + 0.7 / 5, abs=1e-3)
+
+
+def test_terminal_pairs_refuses_a_lone_terminal_and_a_missing_window():
+    with pytest.raises(MeasureError):
+        measure.terminal_pairs(pair_wave(), {"one": ["a"]}, 0, 10e-6)
+    with pytest.raises(MeasureError):
+        measure.terminal_pairs(pair_wave(), {"one": ["a", "b"]}, 0, 11e-6)
+
+
+def damping_wave(gate_rise, up_rise=None):
+    time = np.linspace(0, 10e-6, 100001)
+    step = lambda at: np.where(time >= at, 1.5, 0.0)                  # noqa: E731
+    gate = 1.5 - step(1e-6) + step(gate_rise)
+    return {"time": time, "decided": step(3e-6) - step(4e-6),
+            "up": step(up_rise) - step(8e-6) if up_rise else np.zeros_like(time),
+            "gd": gate, "vin": np.full_like(time, 0.3)}
+
+
+def test_damping_margin_after_the_decision_and_after_up():
+    packets = [packet(fire=1e-6)]
+    assert measure.damping_margin(damping_wave(3.5e-6), packets, 1.5, "decided", "up", "gd",
+                                  "vin") == pytest.approx(0.5e-6, abs=1e-9)
+    # UP later than the decision sets the margin
+    assert measure.damping_margin(damping_wave(3.5e-6, 3.2e-6), packets, 1.5, "decided", "up",
+                                  "gd", "vin") == pytest.approx(0.3e-6, abs=1e-9)
+    # the switch closing first gives a negative margin
+    assert measure.damping_margin(damping_wave(2.5e-6), packets, 1.5, "decided", "up", "gd",
+                                  "vin") == pytest.approx(-0.5e-6, abs=1e-9)
+
+
+def test_damping_margin_needs_a_decision():
+    wave = damping_wave(3.5e-6)
+    wave["decided"] = np.zeros_like(wave["time"])
+    with pytest.raises(MeasureError):
+        measure.damping_margin(wave, [packet(fire=1e-6)], 1.5, "decided", "up", "gd", "vin")
+
+
+# ---------------------------------------------------------------------------
+# Converter figures on waves of known power
+# ---------------------------------------------------------------------------
+# Eight frames of 20 us with steady currents: 2 uA into the rail at 1.5 V,
+# 1 uA into storage at 1.0 V, 0.2 uA of control from a 1.5 V supply and
+# 50 nW of logic. The input sits at 300 mV behind 20 kOhm from 600 mV, so
+# the generator gives 4.5 uW and the input capacitor nothing.
+FRAME_TEST = 20e-6
+P_LOGIC = 50e-9
+PINS = ["drv", "os", "cmp", "div"]
+PIN_CURRENT = {"drv": 0.1e-6, "os": 0.02e-6, "cmp": 0.03e-6, "div": 0.05e-6}
+
+
+def known_run():
+    time = np.linspace(0, 8 * FRAME_TEST + 10e-6, 170001)
+    flat = lambda value: np.full_like(time, value)                      # noqa: E731
+    wave = {"time": time}
+    wave.update({"v(vin_ext)": flat(0.3), "v(vin)": flat(0.3), "i(l1)": flat(14e-6),
+                 "i(lpin1)": flat(1e-6), "v(vout)": flat(1.5), "i(vm_out)": flat(2e-6),
+                 "v(vsto)": flat(1.0), "i(vm_sto)": flat(1e-6), "v(vdd)": flat(1.5),
+                 "v(vout_ext)": flat(1.5), "v(vss)": flat(0.0)})
+    for pin, current in PIN_CURRENT.items():
+        wave[f"i(vm_{pin})"] = flat(current)
+
+    fires = [5e-6 + k * FRAME_TEST for k in range(8)]
+    strobe = np.zeros_like(time)
+    zrst = flat(1.5)
+    lx = flat(0.3)
+    for fire in fires:
+        strobe[(time > fire + 1e-6) & (time < fire + 1.02e-6)] = 1.5
+        zrst[(time > fire - 4e-6) & (time < fire + 6e-6)] = 0.0
+    lx[np.argmin(abs(time - (fires[3] + 0.5e-6)))] = 1.7               # before STROBE
+    lx[np.argmin(abs(time - (fires[5] + 1.2e-6)))] = -0.25             # after it
+    lx[np.argmin(abs(time - (fires[6] + 1.3e-6)))] = 1.8               # after it
+    wave.update({"v(xcore.strobe)": strobe, "v(zrst)": zrst, "v(lx)": lx})
+    packets = [packet(fire=fire, path="out", peak=9.7e-3, energy_out=1.4e-9) for fire in fires]
+    return wave, packets
+
+
+def known_figures(wave=None, packets=None, devices=None):
+    run, found = known_run()
+    return measure.converter_figures(wave or run, packets or found, 0, 8 * FRAME_TEST, Outside(),
+                                     P_LOGIC, PINS, devices=devices)
+
+
+def test_converter_power_figures():
+    figures = known_figures()
+    assert figures["pout_uW"] == pytest.approx(3.0)
+    assert figures["psto_uW"] == pytest.approx(1.0)
+    assert figures["pctrl_nW"] == pytest.approx(1.5 * 200 + 50)
+    assert figures["pctrl_drv_nW"] == pytest.approx(150)
+    assert figures["pctrl_logic_nW"] == pytest.approx(50)
+    assert figures["pcin_uW"] == pytest.approx(0.0, abs=1e-9)
+    # delivered 4 uW less 0.35 uW of control
+    assert figures["pnet_uW"] == pytest.approx(3.65)
+    assert figures["eff_pct"] == pytest.approx(100 * 3.65 / 4.5)
+    assert figures["pin_uW"] == pytest.approx(0.3 * 15e-6 * 1e6)
+    assert figures["vin_avg_mV"] == pytest.approx(300)
+    assert figures["packets_ok"] == 8
+
+
+def test_converter_delivery_scales_with_the_input_capacitor_share():
+    wave, packets = known_run()
+    # CIN falls from 310 to 290 mV over the run and so gives up power
+    wave["v(vin_ext)"] = np.interp(wave["time"], [0, 8 * FRAME_TEST], [0.31, 0.29])
+    figures = known_figures(wave, packets)
+    borrowed = Outside().c_in * (0.31 ** 2 - 0.29 ** 2) / 2 / (8 * FRAME_TEST)
+    source = np.mean([(0.6 - v) / 20e3 * v for v in np.linspace(0.31, 0.29, 100001)])
+    assert figures["pcin_uW"] == pytest.approx(borrowed * 1e6, rel=1e-6)
+    assert figures["pnet_uW"] == pytest.approx(4.0 * source / (source + borrowed) - 0.35, rel=1e-4)
+
+
+def test_converter_lx_and_terminal_figures():
+    devices = {"MN": ["v(lx)", "v(vss)"], "MPO": ["v(lx)", "v(vout)"]}
+    figures = known_figures(devices=devices)
+    assert figures["lx_max_V"] == pytest.approx(1.7)
+    assert figures["lx_min_V"] == pytest.approx(-0.25)
+    assert figures["lx_max_all_V"] == pytest.approx(1.8)
+    assert figures["vpair_max_V"] == pytest.approx(1.8)        # MN, LX at 1.8 V
+    # MPO alone: the rail at 1.5 V against LX at -0.25 V
+    figures = known_figures(devices={"MPO": ["v(lx)", "v(vout)"]})
+    assert figures["vpair_max_V"] == pytest.approx(1.75)
+
+
+@pytest.mark.parametrize("column", ["i(vm_out)", "i(vm_div)", "v(vss)", "v(vin_ext)"])
+def test_converter_figures_refuse_a_missing_column(column):
+    wave, packets = known_run()
+    del wave[column]
+    with pytest.raises(MeasureError):
+        known_figures(wave, packets)
+
+
+def test_converter_figures_refuse_a_missing_packet():
+    wave, packets = known_run()
+    with pytest.raises(MeasureError):
+        known_figures(wave, packets[:7])
