@@ -106,6 +106,8 @@ XS49  xdut.q       xdut.qload   vout       0      S49 span $ XTWIN
 XS50  xdut.rc2     xdut.rstd2   vout       0      S50 span $ XID3
 XS51  xdut.eval    xdut.evaln   vout       0      S51 span $ XSD1
 XS52  xdut.evaln   xdut.evald   vout       0      S52 span $ XSD2
+XS53  xdut.setn    decided      vout       0      S53 span $ XDEC
+XS54  xdut.clrn    decided      vout       0      S54 span $ XDEC
 
 .control
 set num_threads=1
@@ -114,13 +116,14 @@ save v(s01) v(s02) v(s03) v(s04) v(s05) v(s06) v(s07) v(s08) v(s09) v(s10)
 + v(s21) v(s22) v(s23) v(s24) v(s25) v(s26) v(s27) v(s28) v(s29) v(s30)
 + v(s31) v(s32) v(s33) v(s34) v(s35) v(s36) v(s37) v(s38) v(s39) v(s40)
 + v(s41) v(s42) v(s43) v(s44) v(s45) v(s46) v(s47) v(s48) v(s49) v(s50) v(s51) v(s52)
++ v(s53) v(s54)
 + v(strobe)
 + v(up) v(xdut.gl) v(xdut.gn) v(vout)
 
 * rails 1.44 V, 1.56 V and the corner's supply; for each, the output path
 * and the storage path at 0.8 V and 1.4 V. LX at the decision is 20 mV at
-* the gates either side of the node, at both VIN limits, and then 0 V and
-* 1.95 V.
+* the gates either side of the node, at both VIN limits, and then -0.3 V,
+* the lowest that LX rings to after a packet, and 1.95 V.
 compose rails values 1.44 1.56 0
 compose sels  values 0   1   1
 compose vstos values 1.0 0.8 1.4
@@ -156,7 +159,7 @@ while supply < 3
       let vn = s*vs + (1 - s)*vo
       let vx = vn + lxoff[level]
       if level = 4
-        let vx = 0
+        let vx = -0.3
       end
       if level = 5
         let vx = 1.95
@@ -169,7 +172,7 @@ while supply < 3
       foreach span s01 s02 s03 s04 s05 s06 s07 s08 s09 s10 s11 s12 s13 s14
 +   s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 s32
 +   s33 s34 s35 s36 s37 s38 s39 s40 s41 s42 s43 s44 s45 s46 s47 s48 s49 s50
-+   s51 s52
++   s51 s52 s53 s54
         let peak = vecmax(v($span))
         if peak > vpair_max_V
           let vpair_max_V = peak
