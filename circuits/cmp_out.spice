@@ -53,7 +53,4 @@ XSRB CLRN Q   VSS VSS VDD VDD HIB sky130_fd_sc_hd__nand2_1
 XBUF  HIB VSS VSS VDD VDD HI    sky130_fd_sc_hd__inv_1
 XTWIN Q   VSS VSS VDD VDD QLOAD sky130_fd_sc_hd__inv_1
 
-* estimated wire loads
-CWGN GN VSS 5f
-
 .ends cmp_out

@@ -2,7 +2,8 @@
 # ---------------------------------------------------------------------------
 # divider.py  Layout of the gated half-rail divider
 # ---------------------------------------------------------------------------
-from primitives import Canvas, Mos, contact, gate_bar, main, mim, res_high_po, tap, tap_ring
+from primitives import (Canvas, Mos, contact, gate_bar, main, mim_strapped, res_high_po, tap,
+                        tap_ring)
 
 # ---------------------------------------------------------------------------
 # Ladder
@@ -134,10 +135,11 @@ def draw_divider(layout):
     c.box("met2", x - 0.13, Y_PMOS + 2.5, x + 0.13, heads[1][0][1] + 0.62)
     head_via(c, heads[1][0], heads[1][0][1] + 0.3)
 
-    # hold capacitor, top plate to the ring, bottom plate up to VDIV
-    bare = mim(c, 0, 0, CAP, CAP)
-    c.box("met4", 9.7, CAP - 1.0, 10.3, ring_bottom + 0.5)
-    c.via("met1", "met4", 9.7, ring_bottom - 0.1, 10.3, ring_bottom + 0.5)
+    # hold capacitor, drawn as the rail comparator's so that VDIV and GN
+    # carry the same plate parasitics, top plate strap up to the ring
+    bare = mim_strapped(c, 0, 0, CAP, CAP)
+    c.box("met4", 0.075, CAP - 1.0, 0.41, ring_bottom + 0.5)
+    c.via("met1", "met4", 0.0, ring_bottom - 0.1, 0.6, ring_bottom + 0.5)
     c.via("met2", "met3", bare[0], CAP - 1.5, bare[2], CAP)
     vdiv_y = heads[7][0][1] + 1.5
     c.box("met2", bare[0], CAP - 1.5, bare[2], vdiv_y + 0.32)

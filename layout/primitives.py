@@ -258,6 +258,18 @@ def mim(c, x, y, w, l, bare=1.5, pitch=0.4):
     return (snap(x + w + 0.5), snap(y), snap(x + w + 1.36), snap(y + l))
 
 
+def mim_strapped(c, x, y, w, l, bare=1.5):
+    """cap_mim_m3_1 as mim() draws it, but with its top plate reached by one
+    via3 column and a met4 strap along the left edge. Magic adds the met3 to
+    met4 overlap under a whole met4 plate to the device, 35 fF at 20 x 20 um,
+    so two capacitors that must match are both drawn this way."""
+    c.box("capm", x, y, x + w, y + l)
+    c.box("met3", x - 0.14, y - 0.14, x + w + bare, y + l + 0.14)
+    c.cuts("via3", x + 0.14, y + 0.14, x + 0.34, y + l - 0.14)
+    c.box("met4", x + 0.075, y + 0.07, x + 0.41, y + l - 0.07)
+    return (snap(x + w + 0.5), snap(y), snap(x + w + 1.36), snap(y + l))
+
+
 def res_high_po(c, x, y, w, l):
     """res_high_po of width w and body length l, running up from (x, y).
     Returns the two met1 heads, bottom first."""
