@@ -10,7 +10,7 @@ CORNER    ?= tt
 LIBERTY   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 RTL       := rtl/clock_gate.sv rtl/ctrl.sv
 BUILD     := build/ctrl
-DRAWN     := power_stage drivers cmp_zcs
+DRAWN     := power_stage drivers cmp_zcs cmp_out divider
 GDS       := $(DRAWN:%=build/gds/%.gds)
 MERGED    := $(DRAWN:%=build/merged/%.spice)
 

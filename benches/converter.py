@@ -26,7 +26,7 @@ PARTS = Outside()
 # ---------------------------------------------------------------------------
 CLOCK_PERIOD     = 10e-6
 CLOCK_DELAY      = 5e-6         # first rising edge
-RESET_RELEASE    = 22e-6
+RESET_RELEASE    = 12e-6        # three CLK rises before cycle 30
 FRAME            = 32 * CLOCK_PERIOD
 FIRST_FIRE       = 65e-6        # cycle 1 rise of the first frame after reset
 WINDOW_START     = 25e-6        # eight whole frames from here
@@ -95,9 +95,18 @@ DEVICES = {
 }
 
 
-def converter_deck(env, header, state, ncode, codes, vout_start, stop, vvp, cold=False):
-    """Analog core with the controller co-simulated behind kit buffers."""
+def converter_deck(env, header, state, ncode, codes, vout_start, stop, vvp, cold=False,
+                   reset_pulse=None):
+    """Analog core with the controller co-simulated behind kit buffers.
+
+    reset_pulse, when given, asserts RST_N again from its first time to its
+    second.
+    """
     rail = PARTS.v_rail
+    reset = [(0, 0), (RESET_RELEASE, 0), (RESET_RELEASE + 2e-9, rail)]
+    if reset_pulse:
+        asserted, released = reset_pulse
+        reset += [(asserted, rail), (asserted + 2e-9, 0), (released, 0), (released + 2e-9, rail)]
     init_levels = [rail if bit else 0 for bit in blocks.bits(codes[0], 7) + blocks.bits(codes[1], 7)]
     init_levels += [rail if cold else 0] + [rail if bit else 0 for bit in blocks.bits(ncode, 5)]
     buffers = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4"]
@@ -151,7 +160,7 @@ def converter_deck(env, header, state, ncode, codes, vout_start, stop, vvp, cold
         "* Controller, co-simulated from its RTL behind kit buffers",
         "* ---------------------------------------------------------------------------",
         f"VBENCH vbench 0 {rail}",
-        f"VRST rst_s 0 PWL(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 2e-9:.9g} {rail})",
+        "VRST rst_s 0 PWL(" + " ".join(f"{at:.9g} {level:g}" for at, level in reset) + ")",
         "XBRST rst_s 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2",
         "* The controller makes its own clock. This source only puts breakpoints on",
         "* its edges, so the solver never steps past one and then back.",
@@ -211,9 +220,11 @@ def converter_deck(env, header, state, ncode, codes, vout_start, stop, vvp, cold
     return "\n".join(lines) + "\n"
 
 
-def run_converter(env, name, header, state, ncode, codes, vout_start, stop, vvp, cold=False):
+def run_converter(env, name, header, state, ncode, codes, vout_start, stop, vvp, cold=False,
+                  reset_pulse=None):
     folder = env["folder"] / name
-    deck = converter_deck(env, header, state, ncode, codes, vout_start, stop, vvp, cold)
+    deck = converter_deck(env, header, state, ncode, codes, vout_start, stop, vvp, cold,
+                          reset_pulse)
     _, cpu = spice.run(deck, folder, name)
     names = [probe for probe in PROBES]
     return measure.read_wrdata(folder / "wave.txt", names), cpu

@@ -702,7 +702,7 @@ def cmp_zcs_run(setup, rail=None, v_in=VIN_NOMINAL, storage=(0.8, 1.4)):
 # ---------------------------------------------------------------------------
 CLOCK_DELAY   = 5e-6
 CLOCK_PERIOD  = 10e-6
-RESET_RELEASE = 22e-6
+RESET_RELEASE = 12e-6           # three CLK rises before cycle 30
 FIRST_FIRE    = 65e-6           # cycle 1 rise of the first frame after reset
 ACTIVE_CYCLES = (-2.25, 1.75)   # from cycle 30 fall, a quarter after the edges
 IDLE_CYCLES   = 4               # plain counter cycles that follow
