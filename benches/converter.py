@@ -78,7 +78,7 @@ def cells_text(env, extra=()):
 # ---------------------------------------------------------------------------
 PROBES = ["v(vin)", "v(vout)", "v(vsto)", "v(lx)", "v(vdd)", "v(vss)", "i(l1)",
           "i(vm_out)", "i(vm_sto)", "i(vm_drv)", "i(vm_os)", "i(vm_cmp)", "i(vm_div)",
-          "v(fire)", "v(cmp_clk)", "v(zrst)", "v(sel)", "v(hi)", "v(up)", "v(decided)",
+          "v(fire)", "v(cmp_clk)", "v(zrst)", "v(sel)", "v(hi)", "v(up)", "v(xcore.decided)",
           "v(xcore.gn)", "v(xcore.gpo)", "v(xcore.gps)", "v(xcore.gd)", "v(xcore.strobe)",
           "v(vin_ext)", "v(vout_ext)", "i(lpin1)"]
 
@@ -364,7 +364,7 @@ def main():
         wave, packets, WINDOW_START, WINDOW_START + PACKETS * FRAME,
         PARTS, p_logic, CONTROL_PINS, devices=DEVICES)
     figures["damp_margin_ns"] = 1e9 * measure.damping_margin(
-        wave, packets, PARTS.v_rail, "v(decided)", "v(up)", "v(xcore.gd)", "v(vin)")
+        wave, packets, PARTS.v_rail, "v(xcore.decided)", "v(up)", "v(xcore.gd)", "v(vin)")
     figures["codes_confirmed"] = int(out_ok) + int(sto_ok)
     if out_ok:
         figures["code_err_out"] = code_out - state.code_out
