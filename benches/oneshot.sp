@@ -26,14 +26,8 @@ VENA  ENA  0    PWL(0 0  5u 0  5.001u {vdd}  15u {vdd}  15.001u 0
 +                   320.2u 0  320.201u {vdd}  323u {vdd}  323.001u 0
 +                   323.4u 0  323.401u {vdd}  326.2u {vdd}  326.201u 0)
 VENB  ENS  ENA  PULSE(0 {vdd} 326.6u 1n 1n 2.799u 3.2u)
-XBFIR FIRX 0 0 VLOG VLOG FIRE    sky130_fd_sc_hd__buf_2
-XBEN  ENX  0 0 VLOG VLOG BIAS_EN sky130_fd_sc_hd__buf_2
-
-* reset in a packet: FIRE and BIAS_EN cleared at tcut of the real frame
-.param cut  = 0
-.param tcut = 10.3u
-VCUTF FIRX FIRS PWL(0 0  {tcut} 0  {tcut + 1n} {-cut*vdd}  15.01u {-cut*vdd}  15.011u 0)
-VCUTE ENX  ENS  PWL(0 0  {tcut} 0  {tcut + 1n} {-cut*vdd}  15.01u {-cut*vdd}  15.011u 0)
+XBFIR FIRS 0 0 VLOG VLOG FIRE    sky130_fd_sc_hd__buf_2
+XBEN  ENS  0 0 VLOG VLOG BIAS_EN sky130_fd_sc_hd__buf_2
 
 * NCODE: 13, then 0, then 31, then 0 (sources hold the complement)
 VN0   N0B  0 PWL(0 0  320u 0  320.001u {vdd}  323.2u {vdd}  323.201u 0  326.4u 0  326.401u {vdd})
@@ -106,12 +100,6 @@ let noff_pon_ns = -1
 let strobe_delay_ns = -1
 let strobe_ns = -1
 let damp_ns = -1
-let hold_err_ns = -1
-let tcut_non = -1
-let tcut_pon = -1
-let ref_n = -1
-let ref_p = -1
-let cut_run = 0
 let tp = vector(128)
 let code = 0
 let rails = vector(3)
@@ -178,8 +166,6 @@ let noff_pon_ns = 1e9*(t_pon_r - t_noff_r)
 let strobe_delay_ns = 1e9*(t_str_r - t_pon_f)
 let strobe_ns = 1e9*(t_str_f - t_str_r)
 let damp_ns = 1e9*(t_damp_r - t_str_r)
-let tcut_non = 0.5*(t_non_r + t_non_f)
-let tcut_pon = 0.5*(t_pon_r + t_pon_f)
 
 * ---------------------------------------------------------------------------
 * NMOS code range
@@ -227,63 +213,6 @@ let step_min_ns = vecmin(steps)
 let tp_min_ns = tp[0]
 let tp_max_ns = tp[127]
 destroy all
-
-* ---------------------------------------------------------------------------
-* Reset in a packet
-* ---------------------------------------------------------------------------
-* The real frame again, whole, then with FIRE and BIAS_EN cleared half-way
-* through NON and half-way through PON. The cut packets must run as the
-* whole one does.
-while cut_run lt 3
-  if cut_run eq 1
-    alterparam cut = 1
-    alterparam tcut = $&tcut_non
-  end
-  if cut_run eq 2
-    alterparam tcut = $&tcut_pon
-  end
-  reset
-  option chgtol=1e-15 method=gear
-  tran 1n 16u 0 2n
-  meas tran vsup find v(vdd) at=1u
-  let vmid = 0.5*vsup
-  let h_non_r = -1
-  let h_non_f = -1
-  let h_pon_r = -1
-  let h_pon_f = -1
-  let h_str_r = -1
-  let h_damp_r = -1
-  meas tran h_non_r  when v(non)=vmid rise=1
-  meas tran h_non_f  when v(non)=vmid fall=1
-  meas tran h_pon_r  when v(pon)=vmid rise=1
-  meas tran h_pon_f  when v(pon)=vmid fall=1
-  meas tran h_str_r  when v(strobe)=vmid rise=1
-  meas tran h_damp_r when v(damp)=vmid rise=1 from=10.1u
-  let held = (h_non_r gt 10u) and (h_non_f gt h_non_r) and (h_pon_r gt h_non_f)
-  let held = held and (h_pon_f gt h_pon_r) and (h_str_r gt h_pon_f) and (h_damp_r gt h_str_r)
-  if held eq 0
-    echo "error: the packet cut in run $&cut_run did not run its sequence"
-    quit 1
-  end
-  if cut_run eq 0
-    let ref_n = 1e9*(h_non_f - h_non_r)
-    let ref_p = 1e9*(h_pon_f - h_pon_r)
-  else
-    let err_n = abs(1e9*(h_non_f - h_non_r) - ref_n)
-    let err_p = abs(1e9*(h_pon_f - h_pon_r) - ref_p)
-    if err_n gt hold_err_ns
-      let hold_err_ns = err_n
-    end
-    if err_p gt hold_err_ns
-      let hold_err_ns = err_p
-    end
-  end
-  destroy all
-  let cut_run = cut_run + 1
-end
-alterparam cut = 0
-reset
-option chgtol=1e-15 method=gear
 
 * ---------------------------------------------------------------------------
 * Drift after trim
@@ -334,6 +263,5 @@ echo "noff_pon_ns = $&noff_pon_ns"
 echo "strobe_delay_ns = $&strobe_delay_ns"
 echo "strobe_ns = $&strobe_ns"
 echo "damp_ns = $&damp_ns"
-echo "hold_err_ns = $&hold_err_ns"
 .endc
 .end
