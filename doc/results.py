@@ -19,13 +19,19 @@ SHEET_END = ".. characteristics end"
 # source of each row, by the first word group of its description that matches
 SOURCES = [
     ("Model efficiency",        "model against extracted"),
+    ("Model,",                  "model"),
     ("on the model",            "model"),
     ("Controller",              "RTL and its flow"),
-    ("Output comparator",       "schematic"),
     ("One-shot",                "schematic"),
     ("on-time",                 "schematic"),
-    ("Divide",                  "schematic"),
-    ("",                        "extracted"),
+    ("Output comparator",       "extracted"),
+    ("ZCS comparator",          "extracted"),
+    ("Divide",                  "extracted"),
+    ("Leakage of the switches", "extracted"),
+    ("Storage switch drop",     "extracted"),
+    ("Dead time",               "extracted"),
+    ("single packet",           "extracted"),
+    ("",                        "extracted, one-shot schematic"),
 ]
 
 
@@ -39,9 +45,12 @@ def main(table_path, readme_path, run):
     head, rest = readme.split(START)
     _, tail = rest.split(END)
     text = (f"{START}\nThe table below was made by {run}. Each row gives its worst "
-            f"figure over corners, storage voltages and mismatch samples, and its "
-            f"status says whether it comes from the schematic or the extracted "
-            f"layout.\n\n{table}\n{END}")
+            f"figure over corners, storage voltages and mismatch samples. signoff "
+            f"marks a row as met on the schematic whenever its testbench holds a "
+            f"block that is not drawn, the one-shot or a kit cell of the testbench "
+            f"itself. Every drawn block was simulated from its extracted layout, "
+            f"and the datasheet's characteristics name the source of each "
+            f"row.\n\n{table}\n{END}")
     Path(readme_path).write_text(head + text + tail)
 
 
