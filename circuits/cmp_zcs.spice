@@ -79,7 +79,7 @@ XSD2 EVALN VSS VSS VDD VDD EVALD sky130_fd_sc_hd__inv_1
 
 XMIL DL GL SRC VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ current at 0.62 V gates, WL = 4.2 um2 for 3.4 mV sigma
 XMIN DN GN SRC VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ current at 0.62 V gates, WL = 4.2 um2 for 3.4 mV sigma
-XMT  SRC EVAL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail switch, keeps SRC under 20 mV
+XMT  SRC EVAL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail switch, takes SRC from about 1.1 V to under 20 mV within 0.2 ns of EVAL
 
 XMLNA OA OB DL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow against OA and OB load, l=0.3 for 7 mV sigma
 XMLNB OB OA DN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow against OA and OB load, l=0.3 for 7 mV sigma

@@ -16,7 +16,8 @@ PMOS_UNIT  = [("GPO", 0.25)] + [("GPS", 0.2)] * 6 + [("GPO", 0.25)]
 UNITS      = 25       # per row
 PAIRS      = 4        # mirrored row pairs, 8 rows of 200 fingers
 N_ROW      = 200      # MN fingers per row, 2 rows
-MD_W       = 1.1
+MD_W       = 2.0      # MD fingers
+MD_NF      = 4
 
 # met2 bars over a row, from the diffusion edge facing away from the shared bar
 P_BARS     = [("VOUT", 0.1, 1.1), ("VSTO", 1.4, 2.8), ("LX", 3.1, 4.9)]
@@ -114,28 +115,36 @@ def draw_power_stage(layout):
 
     n_outer = tap_ring(c, ring_x1, n_ring_y1, ring_x2, n_ring_y2, "p", TAP_WIDTH)
 
-    # MD beside MN, under the last LX strap
+    # MD beside MN, under the last LX strap, strips VIN | LX | VIN | LX | VIN
     md_x = X0 + (GROUPS - 1) * GROUP + STRAPS[0][2] + 2.0
     md_y = ya + 2.0
-    md = Mos(c, md_x, md_y, "n", MD_W, 0.15)
-    md_gate = md.bar(c, 0, 0, "top", GATE_CLEAR, 0.71)
+    md = Mos(c, md_x, md_y, "n", MD_W, 0.15, nf=MD_NF)
+    md_gate = md.bar(c, 0, MD_NF - 1, "top", GATE_CLEAR, 0.71)
     middle = (md_gate[1] + md_gate[3]) / 2
     md_metal = (middle - 0.175, middle + 0.325)
     strap(c, md_gate, md_metal, md_gate[0], md_gate[0])
-    source, drain = md.strips
-    md.strip_via(c, 0, md_y + 0.015, md_y + MD_W - 0.015)
-    md.strip_via(c, 1, md_y + 0.015, md_y + MD_W - 0.015)
-    c.via("met2", "met3", drain - 0.13, md_y + 0.015, drain + 0.33, md_y + MD_W - 0.015)
+    sources, drains = md.strips[0::2], md.strips[1::2]
 
+    # drains straight up into the LX strap through one met2 plate
+    for strip in range(1, MD_NF, 2):
+        md.strip_via(c, strip, md_y, md_y + MD_W)
+    c.via("met2", "met3", drains[0] - 0.13, md_y, drains[-1] + 0.13, md_y + MD_W)
+
+    # sources down to a met1 bar on the VIN wire
     pad_x1, pad_x2 = ring_x2 + TAP_WIDTH + 1.2, ring_x2 + TAP_WIDTH + 4.7
     vin_wire = (md_y - 1.6, md_y - 0.4)
-    c.box("met2", source - 0.13, vin_wire[0], source + 0.13, md_y + MD_W - 0.015)
-    c.box("met2", source - 0.13, vin_wire[0], pad_x2, vin_wire[1])
+    for source in sources:
+        c.box("met1", source - 0.13, vin_wire[0], source + 0.13, md_y)
+    c.via("met1", "met2", sources[0] - 0.13, vin_wire[0], sources[-1] + 0.13, vin_wire[1])
+    c.box("met2", sources[0] - 0.13, vin_wire[0], pad_x2, vin_wire[1])
     vin_pad = (pad_x1, vin_wire[0] - 1.5, pad_x2, vin_wire[1])
     c.box("met2", *vin_pad)
     c.via("met2", "met3", *vin_pad)
     c.box("met2", md_gate[0], md_metal[0], pad_x2, md_metal[1])
-    gd_pad = (pad_x1, md_metal[0], pad_x2, md_metal[1] + 1.5)
+
+    # The GD pad sits low on its wire, which keeps the port where the level
+    # above expects it.
+    gd_pad = (pad_x1, md_metal[1] - 1.4, pad_x2, md_metal[1] + 0.6)
     c.via("met2", "met3", *gd_pad)
 
     # MPO and MPS, mirrored row pairs around a shared GPO bar
