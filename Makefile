@@ -6,6 +6,7 @@ PDK_ROOT  ?= /opt/pdk
 FLOW_HOME ?= /opt/orfs/flow
 PYTHON    ?= python3
 CORNER    ?= tt
+STARTUP_VSTO ?= 0.8 1.0 1.4
 
 LIBERTY   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 RTL       := rtl/clock_gate.sv rtl/ctrl.sv
@@ -109,16 +110,16 @@ crossing-%:
 	    cp build/signoff/crossings.sim.$*/spec/table.md build/crossings/$$corner.$*.md || true; \
 	done
 
-# one-off runs outside CI: the first ten packets after reset with the input
-# at 600 mV, at each storage voltage, recorded in doc/startup.rst
+# one-off runs outside CI: the first ten packets after each release from
+# reset, at each storage voltage, recorded in doc/startup.rst
 startup: all
 	mkdir -p build/startup
 	rm -rf build/startup/$(CORNER).*
 	status=0; \
-	for vsto in 0.8 1.0 1.4; do \
+	for vsto in $(STARTUP_VSTO); do \
 	    signoff sim benches/startup.toml startup --corner $(CORNER) --at vsto=$$vsto \
-	        > build/startup/$(CORNER).$$vsto.log 2>&1 || status=1; \
-	    cp -r build/signoff/startup.sim.startup/spec/startup build/startup/$(CORNER).$$vsto || status=1; \
+	        --out build/signoff/startup.$(CORNER) > build/startup/$(CORNER).$$vsto.log 2>&1 || status=1; \
+	    cp -r build/signoff/startup.$(CORNER)/spec/startup build/startup/$(CORNER).$$vsto || status=1; \
 	done; \
 	grep -h "^startup\|^row" build/startup/$(CORNER).*.log; \
 	exit $$status
