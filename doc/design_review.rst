@@ -64,7 +64,8 @@ last column names the test or run that covers it now.
      - MD closes once UP is latched and opens at the next FIRE. The dead time is
        at most 2 ns at ss_cold.
      - converter figures lx_max_V (row lx_before_strobe) and lx_ring_mV, drivers
-       dead_ns at every corner
+       dead_ns at every corner, and since N1 the rows lx_low, lx_high and
+       terminal_pairs over the whole window
    * - R6
      - No reset voltage of cmp_zcs kept the LX-side gate inside its window.
      - major
@@ -261,15 +262,134 @@ describes the sequence as fixed.
        the one-shot dropped the packet with up to 11 mA in the inductor and LX
        sat near 2.1 V for about 140 ns.
      - minor
-     - None in this design. Clearing those registers at a clock edge instead
-       finishes the packet, but leaves FIRE unknown for up to two clock edges
+     - At first none. Clearing those registers at a clock edge instead
+       finished the packet, but left FIRE unknown for up to two clock edges
        at power-up with RST_N low, which fired a packet at time zero in the
-       transistor run from reset. The datasheet states the case as a limit of
-       operation (RST_N asserted within 1.5 us after FIRE rises). A one-shot
-       that finishes a started packet on its own done flags would remove it.
-     - not covered by a run
+       transistor run from reset. Fixed later as N3 (section 5).
+     - reset_in_packet rows, oneshot_hold row, logic bench
 
-5. One-off runs
+5. Review of the landing that built the specification
+======================================================
+
+The landing that met every row of the specification was read whole by four
+readers, each taking a part, and its clean-clone CI run was repeated. Its
+waveforms were read over the whole window of all nine converter runs. The
+findings below are the ones that needed work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - N1
+     - After every packet LX rang to -0.39 V (ff_hot) and -0.51 V (ss_cold)
+       for 53 to 175 ns, because MD closed only after STROBE's 20 ns width.
+       MPO and MPS then saw 1.90 to 2.03 V from gate to drain.
+     - The ZCS comparator flags its decision on a new output, DECIDED, and
+       the one-shot raises DAMP on it, 0.7 to 1.2 ns after the decision. That
+       alone still left LX at -0.40 V at typical, because the 1.1 um MD
+       saturated on the step after the PMOS opened. MD is now four 2 um
+       fingers (200 Ohm at typical, 280 Ohm at ss_cold), which overdamps LX.
+     - converter rows lx_low, lx_high, terminal_pairs and
+       damping_after_decision at every corner and storage voltage on the
+       extracted blocks, cmp_zcs_range from LX at -0.3 V
+   * - N2
+     - The start from reset is safe for one length of reset only. COLD low
+       after a long reset (VIN back near 600 mV) gave 18.7 mA packets with
+       11.4 mA left at turn-off. COLD high after a short reset (VIN near
+       300 mV) leaves reverse current.
+     - Not built. The PMOS on-time cannot be shorter than 72 to 123 ns over
+       the corners, so no first pair of on-times ends near zero current both
+       at 300 and at 600 mV: a pair short enough in tN for 600 mV leaves mA
+       of reverse current at 300 mV. A safe start needs VIN to be known (the
+       sampled VIN check planned with the third path) or a shorter start
+       timer for the PMOS. The case stays open in the pending list.
+     - make startup, cases vin300, vin600 and init14 (osstegdrive start from
+       reset, section 6), pending row start_any_vin
+   * - N3
+     - A reset during a packet cut it (T4). FIRE is not a pin, so no
+       integrator can avoid the case.
+     - A reset that lands while FIRE is high clears the controller at the
+       CLK fall that ends FIRE, so FIRE, BIAS_EN, SEL, PCODE, NSHOT and
+       START hold through the packet. FIRE cannot pulse while its flops are
+       cleared. The one-shot also holds a packet that FIRE has started, and
+       its bias, until DAMP.
+     - reset_in_packet rows at every corner, oneshot_hold row, the logic
+       bench's reference model and the reset test's FIRE width check
+   * - N4
+     - The start rows saw LX only up to STROBE, while the forward-current
+       peak comes 17 to 25 ns after turn-off. The mismatched INIT_STO case
+       was never run.
+     - The start runs measure LX over each packet's 5 us from FIRE and run
+       INIT_STO set for 1.4 V with storage at 0.8 V.
+     - make startup, rows startup_lx_low and startup_lx_high
+   * - N5
+     - The start mode stepped the PMOS code by two, 14.5 ns at ss_cold.
+     - One step.
+     - logic bench (start mode of the reference model), model start figures
+   * - N6
+     - No test reached converter_figures or the model's control energy.
+     - Tests on waves and corners of known power.
+     - tests/test_measure.py and tests/test_model.py, which fail on a
+       swapped sign of control power, a lost division, a factor of 2 and a
+       missing column
+   * - N7
+     - The model read the one-shot's idle current as zero.
+     - The one-shot run now begins with a quiet window in which the idle
+       current is taken, and too few samples there is an error.
+     - tests/test_model.py, model bench
+   * - N8
+     - The datasheet labelled the model's rows as extracted.
+     - doc/results.py names the model as their source.
+     - tests/test_results.py, datasheet section 6
+
+The lesser findings were handled as the next table shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 35 25
+
+   * - Finding
+     - Fix
+     - Covered by
+   * - merge_fingers summed junction areas in each finger's own order and
+       kept shorted dummies
+     - Areas and perimeters are summed on their own nets, and devices whose
+       terminals all sit on one net are left out
+     - tests/test_merge_fingers.py, signoff's match of every merged netlist
+   * - Schematics used res_high_po where Magic extracts res_high_po_0p35
+     - Every 0.35 um resistor is res_high_po_0p35. In the kit's combined
+       models, which sign-off loads, that is res_high_po at w = 0.35, so no
+       on-time, ratio or delay moved. LVS does not compare resistor bodies,
+       so benches/resistors.py now compares every drawn resistor chain with
+       the schematic.
+     - oneshot, divider and cmp_zcs rows, resistor_lengths rows of the drawn
+       blocks
+   * - NCODE and COLD had no input delay, and check_setup did not gate
+     - Both constrained as the other inputs, and a constraint problem
+       counts as a flow violation
+     - flow_violations row, tests/test_flow_figures.py
+   * - setundef ran before check -assert
+     - check -assert runs first
+     - flow/synth.tcl in every build
+   * - Resetting both FIRE flops could leave a short pulse on FIRE
+     - The falling-edge flop is set by the reset
+     - reset test (every FIRE pulse one clock phase long)
+   * - The model clamped the rail share at 1 without a flag
+     - SteadyState.share_clamped, printed by the model and converter benches
+     - tests/test_model.py
+   * - The model missed the storage code at 0.8 V by 84 to 102
+     - See the converter's code_err_sto at 0.8 V in the README
+     - converter code_err_sto at every corner
+   * - cmp_zcs's XMT comment and a line of the design failures were stale
+     - The comment gives the tail's measured pull-down, and the failure note
+       on FIRE at power-up says what replaced it
+     - none
+
+6. One-off runs
 ===============
 
 R1 asks for one run, outside CI, with the output comparator's latch held high.

@@ -39,6 +39,14 @@ Storage switch loss at 0.8 V
    L = 0.2 um, which gives about 0.84 uW. Its leakage at ff_hot stays near
    2.4 nW.
 
+LX below ground with MD closed on the decision
+   With DAMP raised on the ZCS decision, MD was fully on 8 ns after the
+   PMOS opened, and LX still rang to -0.40 V at typical. The 1.1 um switch
+   saturated on the 1.2 V step between the node and VIN and carried about
+   0.3 mA, so it did not damp the 1 mA swing of the coil. MD is now four
+   2 um fingers, 200 Ohm at typical, which overdamps LX. The converter runs
+   at typical and ss_cold then kept LX above -0.02 V.
+
 2. One-shot
 ===========
 
@@ -129,6 +137,16 @@ Divider switch leakage
    The divider's top PMOS at l = 0.15 um leaked 79 nW at ff_hot. At w = 6,
    l = 0.35 um the divider takes 34.6 nW there.
 
+Kickback unbalanced by the drawn input networks
+   With cmp_out and the divider both extracted, the kickback read +0.42 to
+   +0.45 mV, against +0.06 to +0.14 mV on the schematics. Magic adds the
+   met3 to met4 overlap under a whole top plate to the MIM device, 35 fF at
+   20 x 20 um, and a 513 um resistor drawn straight lumps its body
+   capacitance at its ends, where the comparator's nine segments spread it.
+   Both hold capacitors now reach their top plates through a met4 strap,
+   and every divider unit is drawn as nine segments as the comparator's
+   are, which gives +0.19 to +0.21 mV.
+
 4. Controller
 =============
 
@@ -161,9 +179,16 @@ Forward current on the first storage packets
 Unknown FIRE at power-up
    Clearing the window registers at a clock edge, so that a reset during a
    packet would not cut it, left FIRE unknown until the second clock edge,
-   and the transistor run from reset fired a packet at time zero. The window
-   registers are back on the asynchronous reset, and the reset during a
-   packet is a limit of operation in the datasheet.
+   and the transistor run from reset fired a packet at time zero. The
+   registers kept their asynchronous reset. A reset that lands while FIRE is
+   high is now held back until the CLK fall that ends FIRE, and a reset
+   outside that window still clears them at once.
+
+Reset loop through the asynchronous clears
+   The first deferral of a reset during FIRE gated the synchroniser's clear
+   with FIRE's own rising-edge flop, which the synchroniser itself clears,
+   and Yosys reported a logic loop through the asynchronous resets. A copy of
+   that flop, which only a reset with CLK low clears, now holds the window.
 
 5. Converter testbench
 ======================
@@ -236,6 +261,15 @@ Model's storage start stalled at 0.8 V
    code ran to 127 and the start length back to 0, and VIN stayed near
    550 mV. A PMOS that stopped carrying before it was opened is now read as a
    fall, as the transistors answer.
+
+Planted slips out of reach of the drawn blocks
+   Once cmp_out and the divider were simulated from their layouts, the
+   planted slips in their schematics moved no figure, and LVS does not
+   compare resistor bodies, so a resistor typed wrong in a schematic passed.
+   benches/resistors.py now compares every drawn resistor chain with the
+   schematic. The divider's slip is aimed at it, the rail comparator's at
+   LVS, and the circuit faults that move the model are planted in the
+   one-shot, which is still simulated from its schematic.
 
 6. Layout
 =========
