@@ -87,7 +87,7 @@ while it is in the start mode.
 ================================  ==========================================
 Decision of the packet            Action
 ================================  ==========================================
-UP, PMOS code below 127           PMOS code up by 2
+UP, PMOS code below 127           PMOS code up by 1
 UP, PMOS code at 127              start length down by 1 (not below 0)
 not UP, start length below end    start length up by 1
 not UP, start length at end       path leaves the start mode
@@ -99,11 +99,14 @@ packets.
 
 Each step bounds the current that the next packet can leave at turn-off. A
 start length step adds VIN x 19 ns / L of forward current (0.5 mA at 600 mV),
-and a code step of 10 ns adds (Vnode - VIN) x 10 ns / L of reverse current
-(0.5 mA with storage at 1.4 V). Reverse current is preferred to forward
+and a code step of 5 ns adds (Vnode - VIN) x 5 ns / L of reverse current
+(0.25 mA with storage at 1.4 V). The code moves by one step, as in normal
+operation, which makes the start about a third longer than with steps of
+two. Reverse current is preferred to forward
 current wherever the starting pair cannot match, because forward current at
-turn-off charges LX towards its 1.95 V limit while reverse current only
-pulls LX down onto the NMOS drain junction for a few tens of ns.
+turn-off charges LX towards its 1.95 V limit, while reverse current is taken
+up by MD, which closes on the ZCS decision. The runs of section 6 show how
+far LX falls when it does.
 
 4. Expected figures
 ===================

@@ -24,18 +24,19 @@ up or down.
  VOUT --> divider (gated, 1/2) --> VDIV --> cmp_out (StrongARM) <-- VREF 0.75 V ;  HI --> ctrl
  ctrl: FIRE, SEL, PCODE --> oneshot (NCODE pin, PCODE, STROBE, DAMP) --> drivers --> MN, MPO, MPS, MD
  LX, VIN, VOUT, VSTO --> cmp_zcs (3:4 MIM attenuators, reset between packets) --> UP --> ctrl
+                                                                              --> DECIDED --> oneshot (DAMP)
 ```
 
 The blocks are listed in the table below.
 
 | Block | File | Contents | Layout |
 |---|---|---|---|
-| power_stage | circuits/power_stage.spice | MN 2000/0.15 um, MPO 2000/0.25 um, MPS 6000/0.2 um (wells on VOUT), MD 1.4 kOhm damping switch, LX and rail capacitors | drawn, 511 x 250 um |
+| power_stage | circuits/power_stage.spice | MN 2000/0.15 um, MPO 2000/0.25 um, MPS 6000/0.2 um (wells on VOUT), MD 8/0.15 um damping switch (200 Ohm), LX and rail capacitors | drawn, 511 x 250 um |
 | drivers | circuits/drivers.spice | tapered chains with break-before-make sensed at the gate nodes, NOFF sense | drawn, 92 x 52 um |
-| oneshot | circuits/oneshot.spice | RC ramps from res_high_po into binary-weighted MIM arrays, sampled half-rail threshold, sequencer | schematic |
-| cmp_out | circuits/cmp_out.spice | StrongARM with LVT pair, balanced input networks, SR latch | schematic |
-| cmp_zcs | circuits/cmp_zcs.spice | 3:4 MIM attenuators, node multiplexer, reset switches, StrongARM with LVT pair, SR latch | drawn, 74 x 54 um |
-| divider | circuits/divider.spice | 4 MOhm res_high_po ladder, PMOS enable, 0.8 pF hold capacitor | schematic |
+| oneshot | circuits/oneshot.spice | RC ramps from res_high_po into binary-weighted MIM arrays, sampled half-rail threshold, sequencer that holds a packet once begun, DAMP on the ZCS decision | schematic |
+| cmp_out | circuits/cmp_out.spice | StrongARM with LVT pair, balanced input networks, SR latch | drawn, 59 x 63 um |
+| cmp_zcs | circuits/cmp_zcs.spice | 3:4 MIM attenuators, node multiplexer, reset switches, StrongARM with LVT pair, SR latch, DECIDED flag | drawn, 74 x 54 um |
+| divider | circuits/divider.spice | 4 MOhm res_high_po ladder, PMOS enable, 0.8 pF hold capacitor | drawn, 185 x 65 um |
 | osstegdrive | circuits/osstegdrive.spice | analog core with one supply pin per block, and the whole IP with the controller | |
 | ctrl | rtl/ctrl.sv | frame counter, frame timing, path select, two codes with warm start, start mode from reset, clock-gated code registers | by the flow |
 
@@ -46,7 +47,7 @@ The IP's ports are listed below.
 | LX, VIN, VOUT, VSTO, VSS | power | switch node, generator node, rail, storage, ground |
 | VDD | supply | control supply, tied to the rail at the chip level |
 | VREF | input | 0.75 V reference for the rail comparator |
-| CLK, RST_N | input | 100 kHz clock, asynchronous reset (the clock must run during reset) |
+| CLK, RST_N | input | 100 kHz clock, asynchronous reset (the clock must run during reset); a reset asserted during FIRE takes effect at the CLK fall that ends it |
 | COLD | input | high: start mode from reset (doc/startup.rst); low: warm start at the INIT codes |
 | NCODE[4:0] | input | NMOS on-time code, tN = 460 ns + 19 ns x NCODE nominal |
 | INIT_OUT[6:0], INIT_STO[6:0] | input | PMOS codes loaded at reset with COLD low, tP = 96 ns + 5 ns x PCODE nominal; half of INIT_STO starts the storage path with COLD high |
@@ -150,16 +151,20 @@ copy of the project. They are listed below with the row that must catch them.
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| divider_unit_length | one ladder unit typed 153 um instead of 513 um | divider_ratio |
-| cmp_out_pair_length | reference-side input transistor of the rail comparator at 0.5 um | cmp_offset (row 5) |
+| oneshot_pcode6_half | the largest PMOS code capacitor typed with 32 units instead of 64 | ontime_monotonic, in the sign-off configuration |
+| oneshot_hold_cleared_by_fire | the one-shot's HOLD pull-down gated by FIREB instead of DAMP | oneshot_hold, in the sign-off configuration |
+| divider_unit_length | one ladder unit typed 153 um instead of 513 um in the schematic | resistor_lengths of divider |
+| cmp_out_pair_length | reference-side input transistor of the rail comparator typed at 0.5 um | LVS of cmp_out |
 | zcs_plate_via_missing | via2 left out under two rows of attenuator plates | LVS of cmp_zcs |
 | code_wraps_at_127 | the code search loses its limit at 127 | logic_bench |
 
-The rail comparator's fault also moves the model. A model bench run on a
-patched copy at typical (commit 9de0c19) put the rail threshold at 1.622 V and
-the harvest record's highest rail at 1.640 V, against 1.501 V and 1.520 V.
-It is aimed at the comparator's own bench, because a fault reruns its row at
-every corner and the model bench takes about 4 minutes a corner.
+The one-shot's capacitor slip also moves the model, whose PMOS table comes
+from the one-shot's own block runs. The slips in the rail comparator and the
+divider were aimed at the model and at the divider's ratio while those blocks
+were simulated from their schematics. Both are now simulated from their
+layouts, so a schematic slip moves no figure. LVS catches a size typed wrong,
+and benches/resistors.py, which compares every drawn resistor chain with the
+schematic, catches a resistor length, which LVS does not compare.
 
 ## 4. Layout
 
@@ -174,7 +179,8 @@ MPO and MPS share their LX strips in one diffusion under one n-well on VOUT,
 in units of VOUT, LX, VSTO, LX, VSTO, LX, VSTO, LX, VOUT, so the two gates sit
 1:3. Eight such rows of 200 fingers are mirrored in pairs about a shared GPO
 bar, inside an n-tap ring on VOUT with a tap strip between pairs. MN is two
-mirrored rows of 200 fingers in a p-tap ring on VSS, with MD beside it. LX,
+mirrored rows of 200 fingers in a p-tap ring on VSS, with MD, four 2 um
+fingers, beside it. LX,
 VOUT, VSTO and VSS are met3 straps over met2 bars on every row, with met4
 planes over the arrays. The four MIM capacitors are drawn whole at their
 schematic sizes, their top plates on a 6 um via3 grid. The wiring adds about
@@ -198,10 +204,32 @@ cells of the sequencing and the SR latch are placed from the kit's GDS in one
 abutted row with tap cells. Every net of the block is labelled in its top
 cell, because the testbenches probe inner nets by name.
 
+![cmp_out](doc/layout_cmp_out.png)
+
+The rail comparator's LVT pair is drawn A B B A in 1 um fingers with a dummy
+at each end, and the tail, latch and precharge devices and the kit cells of
+the output latch are mirrored about the same axis, so OA and OB reach their
+inverters by mirror-image routes. Each 513 um reference resistor is nine
+straight segments of 57 um, their GN ends together under the comparator. The
+INP pin and the GN junction are level with each other on either side of the
+axis, and their wiring to the pair carries 5.5 and 5.8 fF.
+
+![divider](doc/layout_divider.png)
+
+The divider's eight units are drawn in the order T B B T T B B T between a
+dummy segment at each end, each unit nine segments of 57 um as the
+comparator's reference network is, so that VDIV and GN carry the same
+resistor-end capacitance. Both hold capacitors reach their top plates through
+a met4 strap along one edge, because Magic adds the met3-to-met4 overlap under
+a whole met4 plate to the MIM device, 35 fF at 20 x 20 um. With both blocks
+extracted the kickback between the comparator's inputs reads +0.19 to
++0.21 mV.
+
 Each drawn block has its own configuration of kind analog (signoff/BLOCK.toml)
 with the three locked corners and one row, and passes DRC in the kit's KLayout
-deck and Magic's full rules and LVS there. The sign-off configuration
-simulates the three from their capacitance-only extraction. Magic gives every
+deck and Magic's full rules and LVS there. Each also runs benches/resistors.py,
+because LVS does not compare resistor bodies. The sign-off configuration
+simulates all five from their capacitance-only extraction. Magic gives every
 finger its own device, 2,007 in the power stage, and an eight-packet run with
 those took over 16.8 CPU-minutes before it was stopped. flow/merge_fingers.py
 therefore merges parallel fingers into one device each, as in the schematic,
@@ -266,21 +294,25 @@ have been held at 0, and the same three phases again in the start mode after
 a reset with COLD high, until both paths have held their PMOS code at 127,
 held their start length at 0 and handed over. Eight resets are asserted in
 the middle of frames, in both clock phases, each with new INIT codes, NCODE
-and COLD. A code limit, a start step or a path that the run never reached
-counts as a failure. The model's warm start and
+and COLD, one of them while FIRE is high, which the model holds until the
+CLK fall that ends FIRE. A code limit, a start step, a reset held through a
+packet or a path that the run never reached counts as a failure. The model's warm start and
 step are written once for each path, in the per-path rules of the testbench.
 benches/ctrl_reset_tb.sv counts a failure for any unknown output from the
 moment RST_N is first asserted, through a power-up reset, a reset during FIRE,
-a 1 us pulse and a release on a clock rise, and for any release not followed
-by FIRE. benches/logic.sh runs both and prints their sum as failures. A
+a 1 us pulse and a release on a clock rise, for any release not followed
+by FIRE, and for any FIRE pulse that does not last exactly one clock
+phase. benches/logic.sh runs both and prints their sum as failures. A
 compile error, a crash or a missing summary line stops it with an error.
 
 flow/run.sh runs the flow from synthesis to GDS into build/flow on two threads
 (flow/config.mk, flow/constraint.sdc). It then times the routed block with its
 extracted parasitics in one OpenROAD session for each corner (flow/timing.tcl)
-and adds up the violations (flow/figures.py). The SDC sets the 10 us clock, a
-5% derate early and late on cells and nets, 2 us of input and output delay,
-and a false path from RST_N, which reaches only the reset synchroniser. The
+and adds up the violations (flow/figures.py), counting a constraint problem
+that check_setup finds as one. The SDC sets the 10 us clock, a 5% derate
+early and late on cells and nets, 2 us of input and output delay on every
+input, the static pins included, and a false path from RST_N, which reaches
+only the reset request and synchroniser. The
 frame windows, SEL and the codes are registered on the falling edge on
 purpose. The flow repairs both corners, which are listed below.
 
