@@ -2,7 +2,7 @@
 # ---------------------------------------------------------------------------
 # cmp_out.py  Layout of the rail decision comparator
 # ---------------------------------------------------------------------------
-from primitives import (Canvas, Mos, kit_cell, main, mim_strapped, path, pin_pad,
+from primitives import (Canvas, Mos, kit_cell, latch_crossing, main, mim_strapped, path, pin_pad,
                         res_high_po, snap, stub, tap)
 
 # ---------------------------------------------------------------------------
@@ -134,17 +134,7 @@ def draw_latch(c):
     for x in (a - 1.83, a + 1.54):
         c.box("met1", x, top + 0.19, x + 0.29, Y_LP - 0.19)
     low, high = top + 0.3, top + 1.05
-    c.box("met2", spine_a - 0.13, low, a - 0.55, low + 0.35)                     # OA
-    c.via("met2", "met3", a - 0.95, low, a - 0.55, low + 0.4)
-    c.box("met3", a - 0.95, low, a - 0.55, high + 0.4)
-    c.box("met3", a - 0.95, high, a + 0.95, high + 0.4)
-    c.via("met2", "met3", a + 0.55, high, a + 0.95, high + 0.4)
-    c.box("met2", a + 0.55, high, a + 1.83, high + 0.35)
-    c.box("met2", a - 1.83, high, a + 0.2, high + 0.35)                          # OB
-    c.box("met2", a - 0.2, low, a + 0.2, high + 0.35)
-    c.box("met2", a - 0.2, low, spine_b + 0.13, low + 0.35)
-    for x, y in [(spine_a, low), (a + 1.685, high), (a - 1.685, high), (spine_b, low)]:
-        c.via("met1", "met2", x - 0.13, y, x + 0.13, y + 0.35)
+    latch_crossing(c, a, spine_a, spine_b, low, high)
 
     # precharge, OA and OB on CLK, DP and DN on CLKD
     pre_a, pre_b = pair(c, a - 5.17, Y_LP, "p", 0.42, 0.15, 1)

@@ -2,7 +2,7 @@
 # ---------------------------------------------------------------------------
 # cmp_zcs.py  Layout of the ZCS comparator
 # ---------------------------------------------------------------------------
-from primitives import (Canvas, Mos, kit_cell, main, mim, path, pin_pad,
+from primitives import (Canvas, Mos, kit_cell, latch_crossing, main, mim, path, pin_pad,
                         res_high_po, snap, stub, tap)
 
 # ---------------------------------------------------------------------------
@@ -181,17 +181,7 @@ def draw_sa(c):
     for x in (a - 1.83, a + 1.54):
         c.box("met1", x, 35.09, x + 0.29, 36.71)
     low, high = 35.2, 35.95
-    c.box("met2", spine_a - 0.13, low, a - 0.55, low + 0.35)           # OA
-    c.via("met2", "met3", a - 0.95, low, a - 0.55, low + 0.4)
-    c.box("met3", a - 0.95, low, a - 0.55, high + 0.4)
-    c.box("met3", a - 0.95, high, a + 0.95, high + 0.4)
-    c.via("met2", "met3", a + 0.55, high, a + 0.95, high + 0.4)
-    c.box("met2", a + 0.55, high, a + 1.83, high + 0.35)
-    c.box("met2", a - 1.83, high, a + 0.2, high + 0.35)                # OB
-    c.box("met2", a - 0.2, low, a + 0.2, high + 0.35)
-    c.box("met2", a - 0.2, low, spine_b + 0.13, low + 0.35)
-    for x, y in [(spine_a, low), (a + 1.685, high), (a - 1.685, high), (spine_b, low)]:
-        c.via("met1", "met2", x - 0.13, y, x + 0.13, y + 0.35)
+    latch_crossing(c, a, spine_a, spine_b, low, high)
 
     # precharge devices
     pre_a, pre_b = pair(c, 4.735, 36.9, "p", 0.42, 0.15, 1)

@@ -258,6 +258,24 @@ def mim(c, x, y, w, l, bare=1.5, pitch=0.4):
     return (snap(x + w + 0.5), snap(y), snap(x + w + 1.36), snap(y + l))
 
 
+def latch_crossing(c, axis, spine_a, spine_b, low, high):
+    """OA and OB of a StrongARM latch crossed over at the axis, OA from the
+    left spine on met2 up through met3 to the right, OB from the left on met2
+    down to the right spine, each tapped by a via1 at both ends."""
+    a = axis
+    c.box("met2", spine_a - 0.13, low, a - 0.55, low + 0.35)
+    c.via("met2", "met3", a - 0.95, low, a - 0.55, low + 0.4)
+    c.box("met3", a - 0.95, low, a - 0.55, high + 0.4)
+    c.box("met3", a - 0.95, high, a + 0.95, high + 0.4)
+    c.via("met2", "met3", a + 0.55, high, a + 0.95, high + 0.4)
+    c.box("met2", a + 0.55, high, a + 1.83, high + 0.35)
+    c.box("met2", a - 1.83, high, a + 0.2, high + 0.35)
+    c.box("met2", a - 0.2, low, a + 0.2, high + 0.35)
+    c.box("met2", a - 0.2, low, spine_b + 0.13, low + 0.35)
+    for x, y in [(spine_a, low), (a + 1.685, high), (a - 1.685, high), (spine_b, low)]:
+        c.via("met1", "met2", x - 0.13, y, x + 0.13, y + 0.35)
+
+
 def mim_strapped(c, x, y, w, l, bare=1.5):
     """cap_mim_m3_1 as mim() draws it, but with its top plate reached by one
     via3 column and a met4 strap along the left edge. Magic adds the met3 to
