@@ -76,11 +76,18 @@ test: all
 converter: all
 	signoff sim signoff/osstegdrive.toml converter --corner $(CORNER)
 
-# every configuration in signoff/, whole
+# every configuration in signoff/, whole and side by side, each log printed
+# once its run ends
+SIGNOFF_CONFIGS := $(filter-out %.limits,$(basename $(notdir $(wildcard signoff/*.toml))))
+.PHONY: $(SIGNOFF_CONFIGS:%=signoff-%)
+
 signoff: all
-	set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	    signoff run $$config; \
-	done
+	$(MAKE) -k -j$(words $(SIGNOFF_CONFIGS)) $(SIGNOFF_CONFIGS:%=signoff-%)
+
+signoff-%:
+	mkdir -p build/logs
+	signoff run signoff/$*.toml > build/logs/signoff-$*.log 2>&1; status=$$?; \
+	    cat build/logs/signoff-$*.log; exit $$status
 
 check: test signoff
 
