@@ -157,6 +157,7 @@ copy of the project. They are listed below with the row that must catch them.
 | cmp_out_pair_length | reference-side input transistor of the rail comparator typed at 0.5 um | LVS of cmp_out |
 | zcs_plate_via_missing | via2 left out under two rows of attenuator plates | LVS of cmp_zcs |
 | code_wraps_at_127 | the code search loses its limit at 127 | logic_bench |
+| reset_cuts_packet | the FIRE window's copy cleared by any reset, whatever the CLK phase | logic_bench |
 
 The one-shot's capacitor slip also moves the model, whose PMOS table comes
 from the one-shot's own block runs. The slips in the rail comparator and the
