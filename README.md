@@ -139,10 +139,14 @@ signoff/pending empty.
 Several targets run outside CI. `make crossings` runs each block's testbench
 at the five crossings of the specification's ranges that the locked corners
 leave out and writes doc/crossings.rst. Its last run, at commit 2e129cb, met
-every row of every block there, the drawn blocks extracted. `make startup`
-runs the converter from reset with the input at 600 mV for ten frames at
-each storage voltage (CORNER=tt by default), with the rows of
-benches/startup.toml, and its runs are recorded in doc/startup.rst.
+every row of every block there, with cmp_zcs, drivers and power_stage
+extracted; cmp_out and the divider were schematics then, and the crossings
+have not been run since they were drawn. `make startup` runs the converter
+from reset with COLD high for ten frames after each release (VIN at 600 mV
+with the rail at 1.52 and 1.30 V, VIN at 300 mV, and with storage at 0.8 V
+also INIT_STO set for 1.4 V) at each storage voltage of STARTUP_VSTO
+(CORNER=tt by default), with the rows of benches/startup.toml, and its runs
+are recorded in doc/startup.rst.
 `make pictures` renders the layouts into doc/, and `make model-pictures` the
 model's curves.
 
@@ -372,6 +376,7 @@ the set path bring it to 2.45 ns against the 3 ns budget.
 ## 8. Open items
 
 signoff/pending lists every row that is not met and every part that is not
-built yet, with its reason. It is empty. Antenna rules, wire resistance and
-LEF views of the drawn blocks are not checked, and a reset asserted during a
-packet cuts it (the datasheet's limits of operation).
+built yet, with its reason: a start from reset that is safe for any VIN
+between VOC/2 and VOC at release, the third path and the cold start.
+Antenna rules, wire resistance and LEF views of the drawn blocks are not
+checked.
