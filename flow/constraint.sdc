@@ -28,6 +28,13 @@ set_input_delay  -clock clk -min 0    $ctrl_inputs
 set_output_delay -clock clk -max 2000 $ctrl_outputs
 set_output_delay -clock clk -min 0    $ctrl_outputs
 
-# RST_N is asynchronous and reaches only the two-flop reset synchroniser,
-# whose second stage takes up any metastability on release.
+# RST_N is asynchronous and reaches only the reset request and the two-flop
+# reset synchroniser, whose second stage takes up any metastability on
+# release.
 set_false_path -from [get_ports RST_N]
+
+# The FIRE window's copy and the synchroniser are cleared through CLK itself,
+# so that a reset lands only while CLK is low or at the fall that ends FIRE.
+# Their clears move with a clock edge by design, and the data that each of
+# them takes at that edge equals its cleared value.
+set_false_path -to [get_pins {fire_window*/RESET_B reset_meta*/RESET_B reset_n*/RESET_B}]
