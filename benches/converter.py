@@ -259,7 +259,7 @@ def confirm_code(env, header, state, ncode, path, code, vvp, log):
     rail = PARTS.v_rail
     vout_start = rail - RAIL_MARGIN if path == "out" else rail + RAIL_MARGIN
     stop = FIRST_FIRE + (CONFIRM_FRAMES - 1) * FRAME + 6e-6
-    start_code, step = code, CONFIRM_FRAMES
+    start_code, step = code, 1
     highest_up, lowest_down = None, None
     for attempt in range(CONFIRM_TRIES):
         codes = (code, state.code_sto) if path == "out" else (state.code_out, code)

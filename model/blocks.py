@@ -705,7 +705,7 @@ CLOCK_PERIOD  = 10e-6
 RESET_RELEASE = 12e-6           # three CLK rises before cycle 30
 FIRST_FIRE    = 65e-6           # cycle 1 rise of the first frame after reset
 ACTIVE_CYCLES = (-2.25, 1.75)   # from cycle 30 fall, a quarter after the edges
-IDLE_CYCLES   = 4               # plain counter cycles that follow
+IDLE_CYCLES   = 2               # plain counter cycles that follow
 
 
 def logic_deck(netlist_path, header, rail, codes, ncode=13):
@@ -793,11 +793,11 @@ def logic_run(setup, netlist_path, codes, rail=None, ncode=13):
 def frame_power(time, current, rail, active, idle, frame):
     """Supply power over a frame built from one active window and plain cycles.
 
-    current is drawn from the rail. The idle window holds IDLE_CYCLES plain
-    clock cycles, and the rest of the frame is taken as more of them.
+    current is drawn from the rail. The idle window holds whole plain clock
+    cycles, and the rest of the frame is taken as more of them.
     """
     energy_active = rail * measure.integral(time, current, *active)
-    energy_cycle = rail * measure.integral(time, current, *idle) / IDLE_CYCLES
+    energy_cycle = rail * measure.integral(time, current, *idle) / ((idle[1] - idle[0]) / CLOCK_PERIOD)
     cycles = frame / CLOCK_PERIOD
     active_cycles = (active[1] - active[0]) / CLOCK_PERIOD
     return (energy_active + (cycles - active_cycles) * energy_cycle) / frame

@@ -257,7 +257,7 @@ logic power, with eff_pct.
 The controller is co-simulated from its RTL through ngspice's d_cosim with
 Icarus Verilog, behind kit buffer cells, and its supply power comes from the
 model's transistor run of its gate netlist at the same corner, which
-simulates the cycles around FIRE and four counter cycles. The gate netlist
+simulates the cycles around FIRE and two counter cycles. The gate netlist
 is Yosys's synthesis onto sky130_fd_sc_hd written as kit cells by OpenROAD's
 write_cdl, 410 cells with the start mode, too many to run for eight packets
 within the budget of 5 CPU-minutes. With co-simulation and the drawn blocks
