@@ -108,20 +108,29 @@ while cut_run lt 3
   meas tran h_pon_f  when v(pon)=vmid fall=1
   meas tran h_str_r  when v(strobe)=vmid rise=1
   meas tran h_damp_r when v(damp)=vmid rise=1 from=10.1u
-  let held = (h_non_r gt 10u) and (h_non_f gt h_non_r) and (h_pon_r gt h_non_f)
-  let held = held and (h_pon_f gt h_pon_r) and (h_str_r gt h_pon_f) and (h_damp_r gt h_str_r)
-  if held eq 0
-    echo "error: the packet of run $&cut_run did not run its sequence"
-    quit 1
-  end
+  let non_ok = (h_non_r gt 10u) and (h_non_f gt h_non_r)
+  let pon_ok = non_ok and (h_pon_r gt h_non_f) and (h_pon_f gt h_pon_r)
+  let held = pon_ok and (h_str_r gt h_pon_f) and (h_damp_r gt h_str_r)
   if cut_run eq 0
+    if held eq 0
+      echo "error: the whole packet did not run its sequence"
+      quit 1
+    end
     let ref_n = 1e9*(h_non_f - h_non_r)
     let ref_p = 1e9*(h_pon_f - h_pon_r)
     let tcut_non = 0.5*(h_non_r + h_non_f)
     let tcut_pon = 0.5*(h_pon_r + h_pon_f)
   else
-    let err_n = abs(1e9*(h_non_f - h_non_r) - ref_n)
-    let err_p = abs(1e9*(h_pon_f - h_pon_r) - ref_p)
+    * A phase that never ran, or a packet that never reached DAMP, counts
+    * as an on-time lost whole.
+    let err_n = ref_n
+    let err_p = ref_p
+    if non_ok
+      let err_n = abs(1e9*(h_non_f - h_non_r) - ref_n)
+    end
+    if pon_ok and held
+      let err_p = abs(1e9*(h_pon_f - h_pon_r) - ref_p)
+    end
     if err_n gt hold_err_ns
       let hold_err_ns = err_n
     end
