@@ -155,7 +155,7 @@ copy of the project. They are listed below with the row that must catch them.
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| oneshot_pcode6_half | the largest PMOS code capacitor typed with 32 units instead of 64 | ontime_monotonic, in the sign-off configuration |
+| oneshot_pcode6_half | the largest PMOS code capacitor typed with 32 units instead of 64 | oneshot_carry, in the sign-off configuration |
 | oneshot_hold_cleared_by_fire | the one-shot's HOLD pull-down gated by FIREB instead of DAMP | oneshot_hold, in the sign-off configuration |
 | divider_unit_length | one ladder unit typed 153 um instead of 513 um in the schematic | resistor_lengths of divider |
 | cmp_out_pair_length | reference-side input transistor of the rail comparator typed at 0.5 um | LVS of cmp_out |
