@@ -190,9 +190,9 @@ at f is then within 2% of the lowest, so the frame of 32 clock cycles and
 the tN of 713 ns that matching demands at that rate are kept. A faster frame
 would need a shorter tN, and the per-packet energy would take over.
 
-The model bench at typical with storage at 1.0 V (commit 4df9510) puts
-164 nW in the PMOS, 35 nW in the inductor, 32 nW in MN and 20 nW in the LX
-charge, with 165 nW of control power, and an efficiency of 90.8%.
+The model bench at typical with storage at 1.0 V (commit 64a6df9) puts
+165 nW in the PMOS, 35 nW in the inductor, 32 nW in MN and 54 nW in the LX
+charge, with 169 nW of control power, and an efficiency of 90.9%.
 
 6. Electrical characteristics
 =============================
@@ -553,7 +553,7 @@ state and storage at 0.8 to 1.4 V. The conditions below bound it further.
 
 Net efficiency from the model at typical against the generator's
 open-circuit voltage and the storage voltage (doc/plot_model.py, model bench
-at commit 4df9510).
+at commit 64a6df9).
 
 .. image:: model_efficiency.png
 
@@ -570,7 +570,7 @@ commit 57fa7cd (doc/plot_packet.py).
 --------------------
 
 VIN, the rail and the PMOS codes from reset with COLD high, from the model
-at typical (doc/plot_model.py, model bench at commit 4df9510).
+at typical (doc/plot_model.py, model bench at commit 64a6df9).
 
 .. image:: model_start.png
 

@@ -131,8 +131,8 @@ module ctrl (
     // Start from reset. Each path begins with both on-times short and lets
     // them grow together: a packet with current left at turn-off lengthens
     // the PMOS code by one step, a reversed one lengthens the NMOS start
-    // length by one unit. The packet so never ends far from zero current while the
-    // input falls from the open-circuit voltage. The path leaves start when
+    // length by one unit. The packet so never ends far from zero current
+    // while the input falls from the open-circuit voltage. The path leaves start when
     // its start length reaches the trimmed NMOS on-time.
     // The rail path's first pair matches 600 mV into a 1.3 V rail, where a
     // long reset leaves it, at every corner, because both on-times scale
