@@ -2,8 +2,8 @@
 # ---------------------------------------------------------------------------
 # cmp_out.py  Layout of the rail decision comparator
 # ---------------------------------------------------------------------------
-from primitives import (Canvas, Mos, kit_cell, latch_crossing, main, mim_strapped, path, pin_pad,
-                        res_high_po, snap, stub, tap)
+from primitives import (Canvas, Mos, kit_row, latch_crossing, main, mim_strapped, path,
+                        pin_pad, res_high_po, snap, stub, tap)
 
 # ---------------------------------------------------------------------------
 # Floor plan
@@ -208,20 +208,7 @@ NORTH = [(("XSRA", "Y"), "Q"), (("XSRB", "B"), "Q"), (("XTWIN", "A"), "Q"),
 
 def place_row(c):
     """Copies the kit cells in and places the row. Returns the pin finder."""
-    cells, origin, x = {}, {}, ROW_X
-    for name, kind, flip in ROW:
-        width = WIDTH[kind]
-        cell = kit_cell(c, kind, cells)
-        c.place(cell, x + width if flip else x, ROW_Y, "y" if flip else "")
-        if name:
-            origin[name] = (kind, x, flip)
-        x += width
-
-    def pin(name, key):
-        kind, x0, flip = origin[name]
-        px, py = PIN[kind][key]
-        return snap(x0 + (WIDTH[kind] - px if flip else px)), snap(ROW_Y + py)
-    return pin
+    return kit_row(c, ROW, ROW_X, ROW_Y, WIDTH, PIN)
 
 
 def draw_logic(c):

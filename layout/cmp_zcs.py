@@ -2,7 +2,7 @@
 # ---------------------------------------------------------------------------
 # cmp_zcs.py  Layout of the ZCS comparator
 # ---------------------------------------------------------------------------
-from primitives import (Canvas, Mos, kit_cell, latch_crossing, main, mim, path, pin_pad,
+from primitives import (Canvas, Mos, kit_row, latch_crossing, main, mim, path, pin_pad,
                         res_high_po, snap, stub, tap)
 
 # ---------------------------------------------------------------------------
@@ -259,23 +259,7 @@ PIN = {
 
 def place_row(c):
     """Copies the kit cells in and places the row. Returns the pin finder."""
-    cells, origin, x = {}, {}, ROW_X
-    for name, kind, flip in ROW:
-        width = WIDTH[kind]
-        if name in CUSTOM:
-            custom_inverter(c, x, flip)
-        else:
-            cell = kit_cell(c, kind, cells)
-            c.place(cell, x + width if flip else x, ROW_Y, "y" if flip else "")
-        if name:
-            origin[name] = (kind, x, flip)
-        x += width
-
-    def pin(name, key):
-        kind, x0, flip = origin[name]
-        px, py = PIN[kind][key]
-        return snap(x0 + (WIDTH[kind] - px if flip else px)), snap(ROW_Y + py)
-    return pin
+    return kit_row(c, ROW, ROW_X, ROW_Y, WIDTH, PIN, {name: custom_inverter for name in CUSTOM})
 
 
 def custom_inverter(c, x0, flip):

@@ -350,6 +350,30 @@ def kit_cell(c, kind, cache):
     return cache[kind]
 
 
+def kit_row(c, row, x0, y0, widths, pins, custom=None):
+    """Kit cells placed side by side from (x0, y0), one for each (name, kind,
+    mirrored) of row. custom maps an instance name to a function (c, x,
+    mirrored) that draws it in place of its kit cell. Returns the pin
+    finder: pin(name, key) is the centre of that cell's li pin."""
+    cells, origin, x = {}, {}, x0
+    for name, kind, flip in row:
+        width = widths[kind]
+        if custom and name in custom:
+            custom[name](c, x, flip)
+        else:
+            cell = kit_cell(c, kind, cells)
+            c.place(cell, x + width if flip else x, y0, "y" if flip else "")
+        if name:
+            origin[name] = (kind, x, flip)
+        x += width
+
+    def pin(name, key):
+        kind, x_cell, flip = origin[name]
+        px, py = pins[kind][key]
+        return snap(x_cell + (widths[kind] - px if flip else px)), snap(y0 + py)
+    return pin
+
+
 def main(name, draw):
     """Draws one block into OUTDIR/NAME.gds, OUTDIR from the command line."""
     if len(sys.argv) != 2:
