@@ -139,52 +139,59 @@ gives 12 to 13 mA of forward current at turn-off and a rail of 1.59 to
 
 The model runs the whole start at every corner with the one-shot's start
 lengths from its own block run, and reports the current at each turn-off, LX
-before STROBE and the rail. A transistor run from reset at VIN = 600 mV
-(make startup, outside CI) checks LX before STROBE, the current at each PMOS
-turn-off and VOUT over the first ten packets, with the rail at 1.52 V at
-release (so the first packets go to storage) and at 1.30 V.
+before STROBE and the rail. The transistor runs from reset (make startup,
+outside CI) check LX over each packet's first 5 us from FIRE, which holds
+the PMOS turn-off, STROBE, DAMP and the ring after it, the current at each
+PMOS turn-off and VOUT over the first ten packets of each release in the
+table below, all with COLD high.
 
-6. Transistor run from reset
-============================
+==========  ===========  ==========  ========================================
+Case        VIN          Rail        Purpose
+==========  ===========  ==========  ========================================
+vin600      600 mV       1.52 V      a long reset, first packets to storage
+vin600_low  600 mV       1.30 V      a long reset from steady state
+vin300      300 mV       1.52 V      a short reset
+init14      600 mV       1.52 V      storage at 0.8 V, INIT_STO set for 1.4 V
+==========  ===========  ==========  ========================================
 
-`make startup` at commit b912e66 ran the converter testbench from reset with
-COLD high at typical, on the extracted power_stage, drivers and cmp_zcs and
-the other blocks as schematics, for ten frames from each release. The INIT
-codes were the first-cut steady-state model's settled codes at that storage
-voltage (storage 37 at 0.8 and 1.0 V, 20 at 1.4 V). The table below gives
-the worst of both releases.
+6. Transistor runs from reset
+=============================
 
-==============================================  ========  ========  ========  ==========
-Figure                                          0.8 V     1.0 V     1.4 V     Limit
-==============================================  ========  ========  ========  ==========
-LX highest from FIRE to STROBE                  1.586 V   1.584 V   1.611 V   1.95 V
-Forward current at PMOS turn-off, worst         0.09 mA   0.08 mA   0.07 mA   1.1 mA
-Reverse current at PMOS turn-off, worst         2.31 mA   2.31 mA   2.75 mA
-Rail highest                                    1.518 V   1.518 V   1.518 V   1.56 V
-Rail gain over ten frames from 1.30 V           151 mV    152 mV    153 mV    above 0
-Storage packets of ten, release at 1.52 V       7         7         7
-Peak inductor current                           9.4 mA    9.5 mA    9.5 mA
-==============================================  ========  ========  ========  ==========
+`make startup` at commit 64a6df9 ran the converter testbench from each
+release for ten frames, at typical, ss_cold and ff_hot with storage at 1.0 V
+and at 0.8 V, on the five drawn blocks extracted and the one-shot as a
+schematic. The INIT codes were the converter model's settled codes at that
+corner and storage voltage, and for init14 the model's storage code at
+1.4 V. The table below gives, for each case, LX lowest and highest over
+the packets' spans and the worst reverse current at turn-off, each the
+worse of the two storage voltages (init14 ran at 0.8 V only).
 
-The worst reverse current comes from the rail path, whose first pair is
-matched to a 1.3 V rail and so opens late into a rail at 1.5 V. The rows are
-kept in benches/startup.toml.
+===========  ========  ========  ========  ========  ========  ========  ========  ========  ========
+Case         tt LX     tt LX     tt rev.   ss LX     ss LX     ss rev.   ff LX     ff LX     ff rev.
+             lowest    highest   mA        lowest    highest   mA        lowest    highest   mA
+===========  ========  ========  ========  ========  ========  ========  ========  ========  ========
+vin600       -0.056    1.575     2.32      -0.558    1.567     3.28      -0.063    1.595     1.64
+vin600_low   -0.005    1.532     0.53      -0.286    1.670     1.61      -0.019    1.447     0.38
+vin300       -0.571    1.567     6.78      -0.611    1.562     8.93      -0.513    1.572     5.05
+init14       -0.056    1.576     2.26      -0.547    1.567     3.20      -0.063    1.596     1.63
+===========  ========  ========  ========  ========  ========  ========  ========  ========  ========
 
-The same testbench ran at ss_cold and ff_hot (`signoff sim benches/startup.toml
-startup` at each storage voltage). The runs at ss_cold with storage at 0.8
-and 1.0 V were made at commit b912e66 with the first-cut model's INIT codes,
-the others at commit 5cfa292 or later with the converter model's. The
-table below gives the worst of both releases.
+Forward current at turn-off stayed at or below 0.53 mA in every run, LX at
+or below 1.67 V, the rail at or below 1.524 V, and the rail gained 149 mV
+(tt), 218 mV (ss_cold) and 60 mV (ff_hot) over ten frames from 1.30 V.
 
-==============================================  ========  ========  ========  ========  ========  ========
-Figure                                          ss 0.8 V  ss 1.0 V  ss 1.4 V  ff 0.8 V  ff 1.0 V  ff 1.4 V
-==============================================  ========  ========  ========  ========  ========  ========
-LX highest from FIRE to STROBE (V)              1.685     1.683     1.684     1.616     1.616     1.618
-Forward current at PMOS turn-off (mA)           0.24      0.33      0.32      0.12      0.05      0.06
-Reverse current at PMOS turn-off (mA)           3.27      3.29      3.98      1.65      1.65      3.16
-Rail highest (V)                                1.524     1.524     1.524     1.518     1.518     1.518
-Rail gain over ten frames from 1.30 V (mV)      218       218       218       67        66        67
-==============================================  ========  ========  ========  ========  ========  ========
-
-Every row of benches/startup.toml was met in the nine runs. Each took 8 to
-12 CPU-minutes, too long for CI.
+The start keeps LX within its -0.3 V rating only where VIN at release suits
+the first pairs. With VIN at 300 mV, LX fell to -0.51 to -0.61 V, and at
+ss_cold every one of the ten packets ended in reverse current, 1.8 mA on the
+storage packets and 5 to 9 mA on the rail packets. With VIN at 600 mV and
+the rail at 1.52 V, the rail packets, whose first pair is matched to a 1.3 V
+rail, left 3.0 to 3.3 mA at ss_cold and took LX to -0.56 V, while MD held
+the 2.3 mA of typical and the 1.6 mA of ff_hot above -0.07 V. A start that
+is safe for any VIN from VOC/2 to VOC is therefore not built. The PMOS on-
+time cannot be shorter than 72 to 123 ns over the corners, so no first pair
+ends near zero current both at 300 and at 600 mV, and a safe start needs VIN
+to be known or a shorter PMOS timer for the start. It stays open in
+signoff/pending (start_any_vin). The rows of benches/startup.toml on LX,
+startup_lx_low and startup_lx_high, are missed in these runs, and the others
+are met. Each ten-frame run took 4.3 to 5.4 CPU-minutes, and the testbench
+13 to 19 CPU-minutes for one corner and storage voltage, too long for CI.
