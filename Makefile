@@ -84,7 +84,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits,$(basename $(notdir $(wildcard signoff/
 signoff: all
 	$(MAKE) -k -j$(words $(SIGNOFF_CONFIGS)) $(SIGNOFF_CONFIGS:%=signoff-%)
 
-signoff-%:
+$(SIGNOFF_CONFIGS:%=signoff-%): signoff-%:
 	mkdir -p build/logs
 	signoff run signoff/$*.toml > build/logs/signoff-$*.log 2>&1; status=$$?; \
 	    cat build/logs/signoff-$*.log; exit $$status
