@@ -184,6 +184,13 @@ Unknown FIRE at power-up
    high is now held back until the CLK fall that ends FIRE, and a reset
    outside that window still clears them at once.
 
+Flow stopped under a parallel sign-off
+   With the sign-off configurations run side by side from make -j, the flow
+   bench's call of the OpenROAD flow inherited -j and -k through MAKEFLAGS,
+   and the flow's makefile stopped with no rule for 2_1_floorplan.sdc.
+   flow/run.sh now clears the calling make's flags before it starts the
+   flow.
+
 Reset loop through the asynchronous clears
    The first deferral of a reset during FIRE gated the synchroniser's clear
    with FIRE's own rising-edge flop, which the synchroniser itself clears,

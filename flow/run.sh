@@ -15,6 +15,10 @@ results="$work/results/sky130hd/ctrl/base"
 flow=(make -C "$flow_home" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work"
       PDK_ROOT="$pdk_root" NUM_CORES=2)
 
+# A make that calls this script hands down its -j and -k, under which the
+# flow's own makefile misses its stage dependencies.
+unset MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES
+
 rm -rf "$work"
 mkdir -p "$work"
 
