@@ -23,6 +23,7 @@ SOURCES = [
     ("on the model",            "model"),
     ("Controller",              "RTL and its flow"),
     ("One-shot",                "schematic"),
+    ("code settled",            "extracted, one-shot schematic"),
     ("on-time",                 "schematic"),
     ("Output comparator",       "extracted"),
     ("ZCS comparator",          "extracted"),

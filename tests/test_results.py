@@ -20,6 +20,8 @@ import results                                # noqa: E402
     ("Stretch: efficiency from a 300 mV source, on the model", "model"),
     ("Controller: worst hold slack at slow and fast corners, 5% derate", "RTL and its flow"),
     ("PMOS on-time code step, largest", "schematic"),
+    ("Paths whose on-time code settled in one-frame runs before the eight-packet run",
+     "extracted, one-shot schematic"),
     ("5. Output comparator threshold at the divided node, before trim, three sigma, "
      "schematic mismatch", "extracted"),
     ("Divider ratio error against 1/2", "extracted"),
