@@ -382,10 +382,9 @@ The lesser findings were handled as the next table shows.
      - SteadyState.share_clamped, printed by the model and converter benches
      - tests/test_model.py
    * - The model missed the storage code at 0.8 V by 84 to 102
-     - No change aimed at it. With the one-shot's idle current, the damping
-       on the decision and the wider MD, the model's storage code at 0.8 V
-       missed the confirmed one by 0 to 3 in the CI run of commit 9a67919,
-       inside the aim of 8
+     - No change was aimed at it, and the cause of the earlier miss was not
+       traced. In the CI run of commit 9a67919 the model's storage code at
+       0.8 V missed the confirmed one by 0 to 3, inside the aim of 8
      - converter code_err_sto at every corner
    * - cmp_zcs's XMT comment and a line of the design failures were stale
      - The comment gives the tail's measured pull-down, and the failure note
