@@ -269,6 +269,13 @@ def lx_until_strobe(wave, packets, rail):
     return highest
 
 
+def lx_range(wave, start, stop):
+    """LX lowest and highest against the chip's own VSS over [start, stop]."""
+    lx = wave["v(lx)"] - wave["v(vss)"]
+    return (extreme(wave["time"], lx, start, stop, "min"),
+            extreme(wave["time"], lx, start, stop, "max"))
+
+
 def terminal_pairs(wave, devices, start, stop):
     """Largest voltage across any two terminals of any device over [start, stop].
 
@@ -394,9 +401,8 @@ def converter_figures(wave, packets, start, stop, parts, p_logic, control_pins,
         "pctrl_nW": p_ctrl * 1e9,
         "lx_max_V": lx_peak,
         "lx_ring_mV": ring * 1e3,
-        "lx_min_V": extreme(time, wave["v(lx)"] - wave["v(vss)"], start, stop, "min"),
-        "lx_max_all_V": extreme(time, wave["v(lx)"] - wave["v(vss)"], start, stop, "max"),
     }
+    figures["lx_min_V"], figures["lx_max_all_V"] = lx_range(wave, start, stop)
     if devices:
         figures["vpair_max_V"], _ = terminal_pairs(wave, devices, start, stop)
     for pin, power in p_blocks.items():

@@ -78,14 +78,9 @@ def packet_run(env, header, name, ncode, code, vvp, reset_at=None):
 
 def window_figures(wave, fire):
     start = fire - SETTLE
-    lx = wave["v(lx)"] - wave["v(vss)"]
+    low, high = measure.lx_range(wave, start, STOP)
     pair, where = measure.terminal_pairs(wave, converter.DEVICES, start, STOP)
-    return {
-        "lx_min": measure.extreme(wave["time"], lx, start, STOP, "min"),
-        "lx_max": measure.extreme(wave["time"], lx, start, STOP, "max"),
-        "pair": pair,
-        "where": where,
-    }
+    return {"lx_min": low, "lx_max": high, "pair": pair, "where": where}
 
 
 # ---------------------------------------------------------------------------

@@ -115,11 +115,9 @@ def first_packets(env, header, ncode, init, vvp, case, v_in, rail):
         raise measure.MeasureError(f"{case}: {len(packets)} packets, expected {FRAMES}")
 
     time_axis = wave["time"]
-    lx = wave["v(lx)"] - wave["v(vss)"]
     lx_highest = measure.lx_until_strobe(wave, packets, PARTS.v_rail)
-    spans = [(p.fire, p.fire + measure.PACKET_SPAN) for p in packets]
-    lx_low = [measure.extreme(time_axis, lx, *span, "min") for span in spans]
-    lx_high = [measure.extreme(time_axis, lx, *span, "max") for span in spans]
+    lx_low, lx_high = zip(*(measure.lx_range(wave, p.fire, p.fire + measure.PACKET_SPAN)
+                            for p in packets))
 
     print("* packet  path  peak_mA  turn_off_mA  up  lx_strobe_V  lx_min_V  lx_max_V  vin_V  vout_V")
     for index, packet in enumerate(packets):
