@@ -41,11 +41,12 @@ def main():
         sys.exit(f"startup: {vvp} is missing; run make first")
     started = time.process_time()
 
-    ncode, code_out, storage = settled_codes(env)
-    header = spice.corner_header(env["header"])
     cases = dict(CASES)
     if env["vsto"] < 0.9:
         cases.update(MISMATCHED)
+    ncode, code_out, storage = settled_codes(
+        env, {init_for or env["vsto"] for _, _, init_for in cases.values()})
+    header = spice.corner_header(env["header"])
 
     records = {}
     cpu_worst = 0.0
@@ -83,12 +84,12 @@ def main():
         print(f"{name} = {value:.6g}")
 
 
-def settled_codes(env):
+def settled_codes(env, storages):
     """NCODE and the INIT codes as a chip team would set them: the model's
-    trim, its settled rail code, and its settled storage code for the
-    storage under test and for each storage voltage that a case names. A
-    code at either end of the range is a path that the model sees commutate
-    by itself, and there the code that ends at zero current is taken."""
+    trim, its settled rail code at the storage under test, and its settled
+    storage code at each of storages. A code at either end of the range is
+    a path that the model sees commutate by itself, and there the code that
+    ends at zero current is taken."""
     setup = blocks.Setup(env["header"], env["netlist"], env["folder"] / "model", PARTS)
     corner = collect(setup, logic_power=0.0, log=lambda line: print(f"* model: {line}"))
 
@@ -96,11 +97,9 @@ def settled_codes(env):
         code = state.code_out if path == "out" else state.code_sto
         return code if 0 < code < CODE_MAX else state.zero_code[path]
 
-    here = steady_state(corner, env["vsto"])
-    storage = {env["vsto"]: settled(here, "sto")}
-    for _, _, init_for in MISMATCHED.values():
-        storage[init_for] = settled(steady_state(corner, init_for), "sto")
-    return corner.ncode, settled(here, "out"), storage
+    states = {v_sto: steady_state(corner, v_sto) for v_sto in storages | {env["vsto"]}}
+    storage = {v_sto: settled(states[v_sto], "sto") for v_sto in storages}
+    return corner.ncode, settled(states[env["vsto"]], "out"), storage
 
 
 def first_packets(env, header, ncode, init, vvp, case, v_in, rail):
