@@ -81,8 +81,7 @@ def chains(elements, named=()):
     for words in elements:
         if words[0][:1].upper() == "C":
             continue
-        models = [i for i, word in enumerate(words) if RESISTOR.fullmatch(word) or
-                  word.lower().startswith("sky130_")]
+        models = [i for i, word in enumerate(words) if word.lower().startswith("sky130_")]
         pins = words[1:models[0]] if models else words[1:-1]
         if models and RESISTOR.fullmatch(words[models[0]]):
             pins = pins[:2]

@@ -97,7 +97,7 @@ FIRE_WIDTH = 2.8e-6     # long enough for the slowest NON, PON and STROBE
 FIRE_GAP   = 0.5e-6     # codes change while FIRE and BIAS_EN are low
 FIRE_SLOT  = BIAS_LEAD + FIRE_WIDTH + FIRE_GAP
 IDLE_SPAN  = 3e-6       # quiet lead before the first slot
-IDLE_WINDOW = (1e-6, 2.9e-6)
+IDLE_WINDOW = (1e-6, IDLE_SPAN - 0.1e-6)   # after the operating point settles
 IDLE_SAMPLES = 5        # least samples in the idle window
 
 
