@@ -22,7 +22,7 @@ export PDK_ROOT FLOW_HOME
 
 .PHONY: all layout pictures model-pictures test converter logic flow signoff check stuck-hi crossings startup clean
 
-all: $(BUILD)/ctrl.cdl $(BUILD)/ctrl_cosim.vvp $(MERGED)
+all: $(BUILD)/ctrl.cdl build/cells/kit_cells.spice $(BUILD)/ctrl_cosim.vvp $(MERGED)
 
 # drawn blocks, one script each
 layout: $(GDS)
@@ -50,6 +50,11 @@ $(BUILD)/ctrl.v: $(RTL) flow/synth.tcl
 
 $(BUILD)/ctrl.cdl: $(BUILD)/ctrl.v flow/write_cdl.tcl
 	LIBERTY=$(LIBERTY) NETLIST=$< OUT=$@ openroad -no_init -exit flow/write_cdl.tcl > $(BUILD)/cdl.log
+
+# the gate netlist's kit cells, and the buffers of the logic run's bench,
+# extracted from the kit's layouts for the logic supply power
+build/cells/kit_cells.spice: $(BUILD)/ctrl.cdl flow/kit_cells.py flow/extract_cells.tcl
+	$(PYTHON) flow/kit_cells.py $< $@ sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__buf_2 > build/cells.log
 
 # controller for co-simulation in the converter testbench
 $(BUILD)/ctrl_cosim.vvp: $(RTL) benches/ctrl_cosim.sv
@@ -97,7 +102,7 @@ stuck-hi: all
 	rm -rf build/stuck_hi
 	git clone -q . build/stuck_hi
 	cd build/stuck_hi && patch -p1 < tests/cases/r1_hi_stuck_high.patch
-	mkdir -p build/stuck_hi/build && cp -r $(BUILD) build/stuck_hi/build/
+	mkdir -p build/stuck_hi/build && cp -r $(BUILD) build/cells build/stuck_hi/build/
 	cd build/stuck_hi && signoff sim signoff/osstegdrive.toml converter --corner tt --at vsto=1.0
 
 # one-off runs outside CI: each block testbench at the range crossings,

@@ -120,7 +120,16 @@ def main():
     figures["start_tn31_ns"] = corner.start_table[start_codes[-1]] * 1e9
     figures["start_tn_step_ns"] = (corner.start_table[start_codes[-1]]
                                    - corner.start_table[start_codes[0]]) / start_codes[-1] * 1e9
+    # The logic's supply power as the model takes it, on the kit's cells
+    # extracted from layout with estimated wire loads, and twice more: without
+    # the wire loads, and on the kit's SPICE netlists, which give the
+    # transistors no junctions.
     figures["logic_nW"] = corner.logic_power * 1e9
+    figures["logic_wire_pF"] = 1e12 * sum(blocks.wire_loads(netlist.read_text()).values())
+    figures["logic_cells_nW"] = 1e9 * blocks.logic_run(
+        setup, netlist, (40, 60), wires=False, name="logic_cells")
+    figures["logic_bare_nW"] = 1e9 * blocks.logic_run(
+        setup, netlist, (40, 60), cells=spice.KIT_CELLS, wires=False, name="logic_bare")
 
     # ---------------------------------------------------------------------------
     # Steady state at 600 mV and at 300 mV

@@ -38,8 +38,9 @@ cmp_out with divider      rail threshold (14-step search), energy a frame of the
                           comparator and the divider, noise between the gates
 cmp_zcs                   threshold at LX for each path (storage at 0.8 and
                           1.4 V), energy a frame, noise between the gates
-ctrl gate netlist         supply power from the cycles around FIRE and four
-                          counter cycles, scaled to a frame
+ctrl gate netlist         supply power from the four cycles around FIRE and two
+                          counter cycles, scaled to a frame, on the kit's cells
+                          extracted from layout with estimated wire loads
 ========================  =========================================================
 
 2. Packet equations

@@ -77,6 +77,25 @@ def count_drc(path):
     return len(re.findall(r"^\s*violation type:", text, re.M))
 
 
+SPEF_UNITS = {"PF": 1.0, "FF": 1e-3, "NF": 1e3}
+
+
+def wire_capacitance(path):
+    """Nets of a SPEF file and their summed capacitance in pF."""
+    text = read_text(path)
+    unit = re.search(r"^\*C_UNIT\s+(\S+)\s+(\w+)\s*$", text, re.M)
+    if not unit or unit.group(2).upper() not in SPEF_UNITS:
+        raise FlowError(f"{path}: no capacitance unit that is known")
+    scale = float(unit.group(1)) * SPEF_UNITS[unit.group(2).upper()]
+    totals = re.findall(r"^\*D_NET\s+\S+\s+(\S+)\s*$", text, re.M)
+    if not totals:
+        raise FlowError(f"{path}: no net")
+    try:
+        return len(totals), scale * sum(float(total) for total in totals)
+    except ValueError:
+        raise FlowError(f"{path}: a net's total is not a number") from None
+
+
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
@@ -109,6 +128,8 @@ def figures(work):
         "electrical_violations": int(electrical),
         "setup_problems": int(setup),
     }
+    # wiring of the routed block, against the logic run's estimate
+    result["wire_nets"], result["wire_pF"] = wire_capacitance(work / "results" / STAGES / "6_final.spef")
     for corner in CORNERS:
         result[f"setup_slack_{corner}_ns"] = timing[corner]["setup_slack_ns"]
         result[f"hold_slack_{corner}_ns"] = timing[corner]["hold_slack_ns"]

@@ -707,8 +707,53 @@ FIRST_FIRE    = 65e-6           # cycle 1 rise of the first frame after reset
 ACTIVE_CYCLES = (-2.25, 1.75)   # from cycle 30 fall, a quarter after the edges
 IDLE_CYCLES   = 2               # plain counter cycles that follow
 
+# The kit's cells as Magic extracts them from the kit's layouts, capacitance
+# only (flow/kit_cells.py); the kit's own SPICE netlists give no junctions.
+EXTRACTED_CELLS = ROOT / "build/cells/kit_cells.spice"
 
-def logic_deck(netlist_path, header, rail, codes, ncode=13):
+# Wire loads of the unplaced gate netlist: a net's length by its fanout from
+# the kit's wire-load table (sky130_fd_sc_hd Liberty, "Small", its default),
+# at the capacitance a micron of the flow's signal routes (sky130hd platform,
+# met1, correlated RC).
+WIRE_LENGTH = [23.2746, 32.1136, 48.4862, 64.0974, 86.2649, 84.2649]   # um, fanout 1 to 6
+WIRE_SLOPE  = 8.3631                                                   # um a fanout past 6
+WIRE_CAP    = 0.172375e-15                                             # F/um
+
+
+def wire_length(fanout):
+    """Estimated length of a net with the given number of sinks, in um."""
+    if fanout < 1:
+        return 0.0
+    if fanout <= len(WIRE_LENGTH):
+        return WIRE_LENGTH[fanout - 1]
+    return WIRE_LENGTH[-1] + WIRE_SLOPE * (fanout - len(WIRE_LENGTH))
+
+
+def wire_loads(text, subckt="ctrl", supplies=("VDD", "VSS")):
+    """Estimated wire capacitance of each net of the subcircuit, in F, by node.
+
+    A net's sinks are its cell pins and ports less the one that drives it.
+    """
+    body = re.search(rf"^\.SUBCKT\s+{subckt}\s+(.*?)^\.ENDS", text, re.M | re.I | re.S)
+    if not body:
+        raise BlockError(f"no {subckt} subcircuit")
+    lines = body.group(1).replace("\n+", " ").splitlines()
+    pins = {port: 1 for port in lines[0].split()}
+    for line in lines[1:]:
+        words = line.split()
+        if words and words[0].upper().startswith("X"):
+            for net in words[1:-1]:
+                pins[net] = pins.get(net, 0) + 1
+    return {net.replace("[", "_").replace("]", ""): WIRE_CAP * wire_length(count - 1)
+            for net, count in pins.items() if net not in supplies and count > 1}
+
+
+def logic_deck(netlist_path, header, rail, codes, ncode=13, cells=EXTRACTED_CELLS, wires=True):
+    """One frame of the controller's gate netlist.
+
+    cells is the SPICE library that the kit cells come from; wires adds the
+    estimated wire load of every net.
+    """
     text = Path(netlist_path).read_text()
     match = re.search(r"^\.SUBCKT\s+ctrl\s+(.*\n(?:\+.*\n)*)", text, re.M | re.I)
     if not match:
@@ -739,9 +784,17 @@ def logic_deck(netlist_path, header, rail, codes, ncode=13):
                  {"sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__buf_2"})
     period = CLOCK_PERIOD
     stop = logic_windows()[1][1] + 1e-6
+    netlist = text.replace("[", "_").replace("]", "")
+    if wires:
+        wiring = "".join(f"CW{index} {node} VSS {value:.4g}\n"
+                         for index, (node, value) in enumerate(wire_loads(text).items()))
+        netlist, count = re.subn(r"^(\.ENDS\b)", lambda m: wiring + m.group(1), netlist,
+                                 count=1, flags=re.M | re.I)
+        if count != 1:
+            raise BlockError(f"{netlist_path}: no .ENDS for the wire loads")
     lines = [
-        "controller gate netlist, one frame", header, spice.kit_subcircuits(kit),
-        text.replace("[", "_").replace("]", ""),
+        "controller gate netlist, one frame", header, spice.kit_subcircuits(kit, cells),
+        netlist,
         f"VDD vdd 0 {rail}",
         f"VBENCH vbench 0 {rail}",
         f"VCLK clk_s 0 PULSE(0 {rail} {CLOCK_DELAY} 2n 2n {period / 2 - 2e-9:.9g} {period})",
@@ -771,7 +824,8 @@ def logic_windows():
     return active, idle
 
 
-def logic_run(setup, netlist_path, codes, rail=None, ncode=13):
+def logic_run(setup, netlist_path, codes, rail=None, ncode=13, cells=EXTRACTED_CELLS,
+              wires=True, name="logic"):
     """Logic supply power over one frame.
 
     Only the cycles around FIRE move more than the frame counter, so the
@@ -779,8 +833,11 @@ def logic_run(setup, netlist_path, codes, rail=None, ncode=13):
     costs a quarter of a whole frame on transistors.
     """
     rail = setup.parts.v_rail if rail is None else rail
-    folder = setup.folder / "logic"
-    spice.run(logic_deck(netlist_path, setup.corner(), rail, codes, ncode), folder, "logic")
+    folder = setup.folder / name
+    if not Path(cells).exists():
+        raise BlockError(f"{cells} is missing; run make first")
+    spice.run(logic_deck(netlist_path, setup.corner(), rail, codes, ncode, cells, wires),
+              folder, "logic")
     wave = measure.read_wrdata(folder / "supply.txt", ["i(vdd)", "v(fire)"])
     active, idle = logic_windows()
     fires = measure.crossings(wave["time"], wave["v(fire)"], rail / 2, "rise")

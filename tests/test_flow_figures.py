@@ -17,6 +17,20 @@ DRC_ENTRY = """violation type: Short
     bbox = ( 10.1, 20.2 ) - ( 10.3, 20.4 ) on Layer met1
 """
 
+SPEF = """*SPEF "ieee 1481-1999"
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+
+*D_NET *12 0.00125
+*CONN
+*END
+
+*D_NET *13 0.0400
+*CONN
+*END
+"""
+
 
 def timing_text(setup, hold, slew=0, capacitance=0, antenna=0, problems=0):
     return (f"setup_slack_ns = {setup}\n"
@@ -27,7 +41,7 @@ def timing_text(setup, hold, slew=0, capacitance=0, antenna=0, problems=0):
             f"setup_problems = {problems}\n")
 
 
-def make_run(work, drc=0, route_antenna=0, placement=0, slow=None, fast=None):
+def make_run(work, drc=0, route_antenna=0, placement=0, slow=None, fast=None, spef=None):
     logs = work / "logs" / figures.STAGES
     reports = work / "reports" / figures.STAGES
     logs.mkdir(parents=True)
@@ -39,6 +53,9 @@ def make_run(work, drc=0, route_antenna=0, placement=0, slow=None, fast=None):
     (logs / "5_3_fillcell.json").write_text(json.dumps({"design__violations": placement}))
     (work / "timing_slow.txt").write_text(timing_text(2989.79, 0.52) if slow is None else slow)
     (work / "timing_fast.txt").write_text(timing_text(2998.02, 0.31) if fast is None else fast)
+    results = work / "results" / figures.STAGES
+    results.mkdir(parents=True)
+    (results / "6_final.spef").write_text(SPEF if spef is None else spef)
     return work
 
 
@@ -132,3 +149,29 @@ def test_metric_that_is_not_a_number_fails(tmp_path):
         "detailedroute__antenna__violating__nets": 0}))
     with pytest.raises(FlowError):
         figures.figures(run)
+
+
+def test_wire_capacitance_sums_the_nets(tmp_path):
+    result = figures.figures(make_run(tmp_path))
+    assert result["wire_nets"] == 2
+    assert result["wire_pF"] == pytest.approx(0.04125)
+
+
+def test_wire_capacitance_follows_the_unit(tmp_path):
+    result = figures.figures(make_run(tmp_path, spef=SPEF.replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")))
+    assert result["wire_pF"] == pytest.approx(0.04125e-3)
+
+
+@pytest.mark.parametrize("spef", ["", SPEF.replace("*C_UNIT 1 PF", "*C_UNIT 1 QF"),
+                                  SPEF.replace("*D_NET", "*R_NET"),
+                                  SPEF.replace("0.0400", "many")])
+def test_spef_without_unit_nets_or_numbers_fails(tmp_path, spef):
+    with pytest.raises(FlowError):
+        figures.figures(make_run(tmp_path, spef=spef))
+
+
+def test_missing_spef_fails(tmp_path):
+    work = make_run(tmp_path)
+    (work / "results" / figures.STAGES / "6_final.spef").unlink()
+    with pytest.raises(FlowError, match="6_final.spef"):
+        figures.figures(work)

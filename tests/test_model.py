@@ -377,3 +377,25 @@ def test_idle_current_of_a_quiet_window():
         blocks.idle_current(time[::200], current[::200], (1.5e-6, 2.9e-6))
     with pytest.raises(blocks.measure.MeasureError):
         blocks.idle_current(time, current, (4.5e-6, 6e-6))
+
+
+def test_wire_length_follows_the_kit_table():
+    assert blocks.wire_length(0) == 0.0
+    assert blocks.wire_length(1) == pytest.approx(23.2746)
+    assert blocks.wire_length(6) == pytest.approx(84.2649)
+    assert blocks.wire_length(8) == pytest.approx(84.2649 + 2 * 8.3631)
+
+
+def test_wire_loads_count_sinks_and_skip_supplies():
+    text = (".SUBCKT ctrl A Y VDD VSS\n"
+            "X1 A VSS VSS VDD VDD n[1] sky130_fd_sc_hd__inv_1\n"
+            "X2 n[1] VSS VSS VDD VDD Y sky130_fd_sc_hd__inv_1\n"
+            "X3 n[1] A VSS VSS VDD\n+ VDD dead sky130_fd_sc_hd__nand2_1\n"
+            ".ENDS\n")
+    loads = blocks.wire_loads(text)
+    # A: the port drives two pins; n[1]: one driver, two sinks; Y: one
+    # driver and the port; dead drives nothing
+    assert set(loads) == {"A", "n_1", "Y"}
+    assert loads["A"] == pytest.approx(blocks.WIRE_CAP * blocks.wire_length(2), rel=1e-3)
+    assert loads["n_1"] == pytest.approx(blocks.WIRE_CAP * blocks.wire_length(2), rel=1e-3)
+    assert loads["Y"] == pytest.approx(blocks.WIRE_CAP * blocks.wire_length(1), rel=1e-3)
