@@ -7,6 +7,7 @@ import os
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -91,7 +92,22 @@ def main():
     if not netlist.exists():
         sys.exit(f"model: {netlist} is missing; run make first")
 
-    corner = collect(setup, logic_netlist=netlist, log=note)
+    # The logic's supply power as the model takes it, on the kit's cells
+    # extracted from layout with estimated wire loads, and twice more: without
+    # the wire loads, and on the kit's SPICE netlists, which give the
+    # transistors no junctions. The three gate-level runs, each one ngspice
+    # thread in a folder of its own, go on beside the other block runs.
+    logic_runs = {
+        "logic_nW": {"name": "logic"},
+        "logic_cells_nW": {"name": "logic_cells", "wires": False},
+        "logic_bare_nW": {"name": "logic_bare", "wires": False, "cells": spice.KIT_CELLS},
+    }
+    with ThreadPoolExecutor(max_workers=len(logic_runs)) as pool:
+        pending = {figure: pool.submit(blocks.logic_run, setup, netlist, (40, 60), **options)
+                   for figure, options in logic_runs.items()}
+        corner = collect(setup, logic_power=0.0, log=note)
+        logic = {figure: run.result() for figure, run in pending.items()}
+    corner.logic_power = logic["logic_nW"]
     corner.save(setup.folder / "parameters.json")
     figures = {}
 
@@ -120,16 +136,8 @@ def main():
     figures["start_tn31_ns"] = corner.start_table[start_codes[-1]] * 1e9
     figures["start_tn_step_ns"] = (corner.start_table[start_codes[-1]]
                                    - corner.start_table[start_codes[0]]) / start_codes[-1] * 1e9
-    # The logic's supply power as the model takes it, on the kit's cells
-    # extracted from layout with estimated wire loads, and twice more: without
-    # the wire loads, and on the kit's SPICE netlists, which give the
-    # transistors no junctions.
-    figures["logic_nW"] = corner.logic_power * 1e9
+    figures.update({figure: power * 1e9 for figure, power in logic.items()})
     figures["logic_wire_pF"] = 1e12 * sum(blocks.wire_loads(netlist.read_text()).values())
-    figures["logic_cells_nW"] = 1e9 * blocks.logic_run(
-        setup, netlist, (40, 60), wires=False, name="logic_cells")
-    figures["logic_bare_nW"] = 1e9 * blocks.logic_run(
-        setup, netlist, (40, 60), cells=spice.KIT_CELLS, wires=False, name="logic_bare")
 
     # ---------------------------------------------------------------------------
     # Steady state at 600 mV and at 300 mV

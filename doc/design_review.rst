@@ -440,3 +440,17 @@ at 1.5 V, about 2.6 nW over the 2,007 devices of the stage. The merged
 netlist's figure is the physical one, and the per-finger figure is the
 higher of the two; both are far below the 30 nW and 800 nW rows.
 
+
+7. Later findings
+=================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 35 25
+
+   * - Finding
+     - Fix
+     - Covered by
+   * - Logic power simulated on kit cells without junctions or wire loads
+     - Cells extracted from the kit's layouts, estimated wire loads
+     - model bench logic figures, row 6

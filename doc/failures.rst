@@ -197,6 +197,17 @@ Reset loop through the asynchronous clears
    and Yosys reported a logic loop through the asynchronous resets. A copy of
    that flop, which only a reset with CLK low clears, now holds the window.
 
+Logic supply power on cells without junctions
+   The logic run took the controller's cells from the kit's SPICE netlists,
+   which give no transistor a junction area and hold none of the cells'
+   wiring, and the unplaced gate netlist had no wire load. Row 6 read
+   163 nW at typical with storage at 1.0 V, with the logic at 38 to 51 nW.
+   The run now loads the kit's cells as Magic extracts them from the kit's
+   GDS (flow/kit_cells.py) and puts an estimated wire load on every net. In
+   the clean-clone CI run of commit 6c95989 the model bench at typical read
+   38.5 nW on the kit's netlists, 80.6 nW on the extracted cells and 90.0 nW
+   with the wire loads, and row 6 read 215.7 nW.
+
 5. Converter testbench
 ======================
 

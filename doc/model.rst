@@ -101,37 +101,37 @@ included. The frame records draw both noises from a fixed seed.
 4. Results at typical
 =====================
 
-The figures of this section come from `signoff sim` runs of the model and
-converter benches at typical (tt, 27 C) at commit 9de0c19, the converter on
-the extracted power_stage, drivers and cmp_zcs with the other blocks as
-schematics. The figures of the CI run are in the README. The model bench gave
-the figures below, with the generator at 600 mV behind 20 kOhm and a 1 uW
-load.
+The figures of this section come from the model and converter benches at
+typical (tt, 27 C) in the clean-clone CI run of commit 6c95989, the converter
+on the five drawn blocks extracted with the one-shot as a schematic. The
+model bench gave the figures below, with the generator at 600 mV behind
+20 kOhm and a 1 uW load.
 
 ===============================  ========  ========  ========
 Figure                           0.8 V     1.0 V     1.4 V
 ===============================  ========  ========  ========
-input equilibrium (mV)           304.8     306.6     316.2
-packets to the rail (share)      0.30      0.29      0.27
-settled codes, rail and storage  16, 127   16, 40    17, 22
-net power (uW)                   3.59      4.09      4.19
-efficiency (%)                   79.8      90.8      93.2
+input equilibrium (mV)           305.3     307.0     316.4
+packets to the rail (share)      0.31      0.31      0.29
+settled codes, rail and storage  14, 41    14, 37    15, 20
+net power (uW)                   3.55      4.04      4.14
+efficiency (%)                   78.9      89.8      92.0
 ===============================  ========  ========  ========
 
-The storage code at 0.8 V stops at 127, because the storage switch commutates
-by itself and the comparator answers UP on every packet. The losses with
-storage at 1.0 V are listed below.
+The losses with storage at 1.0 V are listed below. Control holds 90 nW of
+logic power, from the gate netlist on the kit's cells extracted from layout
+with estimated wire loads.
 
 ===========  ========
 Loss         nW
 ===========  ========
-pmos         164.2
-control      161.5
-coil         35.3
+control      219.7
+pmos         163.0
+lx           53.8
+coil         35.4
 nmos         32.2
-lx           19.7
-mismatch     2.2
-residual     1.9
+mismatch     2.5
+diode        1.4
+residual     0.0
 ===========  ========
 
 The long records at typical gave the figures below.
@@ -139,18 +139,18 @@ The long records at typical gave the figures below.
 ==================================================  ===================
 Record                                              Result
 ==================================================  ===================
-1 s of frames, storage from 1.0 V, efficiency       92.3%
-1 s of frames, rail lowest and highest              1.4951, 1.5196 V
-storage from 0.8 to 1.4 V on 10 uF                  6,729 frames, 2.15 s
-load stepped from 1 uW to 3 uW and back, rail       1.4867 to 1.5195 V
-300 mV source, storage 1.0 V, load 0.25 uW          78.6%
+1 s of frames, storage from 1.0 V, efficiency       91.2%
+1 s of frames, rail lowest and highest              1.4930, 1.5176 V
+storage from 0.8 to 1.4 V on 10 uF                  6,834 frames, 2.19 s
+load stepped from 1 uW to 3 uW and back, rail       1.4841 to 1.5181 V
+300 mV source, storage 1.0 V, load 0.25 uW          73.8%
 ==================================================  ===================
 
 The 300 mV figure scales the load with the power available, so that the
 rail holds. There the rail code stops at 0, because the shortest PMOS on-time
-of 95 ns outlasts the coil's reset, and each rail packet ends with about
-0.7 mA of reverse current. The efficiency against source and storage voltage
-is plotted below (doc/plot_model.py, from the typical corner's parameters).
+of 95 ns outlasts the coil's reset, and each rail packet ends with reverse
+current. The efficiency against source and storage voltage is plotted below
+(doc/plot_model.py, from the typical corner's parameters of the same run).
 
 .. image:: model_efficiency.png
 
@@ -160,35 +160,32 @@ transistors as listed below.
 =========  ============  ==========  ============  ================
 Storage    Transistors   Model       Difference    Confirmed codes
 =========  ============  ==========  ============  ================
-0.8 V      80.80%        79.78%      1.02 points   16, 43
-1.0 V      90.63%        90.81%      0.17 points   17, 39
-1.4 V      92.16%        93.01%      0.85 points   18, 22
+0.8 V      79.51%        78.86%      0.66 points   16, 43
+1.0 V      89.32%        89.72%      0.40 points   17, 39
+1.4 V      90.92%        91.99%      1.07 points   18, 22
 =========  ============  ==========  ============  ================
 
-The model's codes were 16 and 40 at 1.0 V. At 0.8 V the model's storage
-search runs to code 127, while on transistors the codes from 127 down to 62
-all answered DOWN with 0.1 to 0.2 mA of reverse current. The converter bench
-therefore starts its confirmation from the model's zero-current code where the
-model's code sits at either end of the range, and at 0.8 V that code, 43, is
-the one the transistors settled on.
+The model's codes missed the confirmed ones by 2 to 3 at typical. Where the
+model's code sits at either end of the range, the converter bench starts its
+confirmation from the model's zero-current code instead.
 
 The transistor runs start from the model's steady state at the confirmed
 codes, with the input placed on its sawtooth. The power that the input
-capacitor gave up over each run (pcin_uW) is listed below for the runs made.
+capacitor gave up over each run (pcin_uW) is listed below.
 
 =========  =======  ===========  ============
 Corner     Storage  pcin (uW)    Model error
 =========  =======  ===========  ============
-tt         0.8 V    0.035        1.02 points
-tt         1.0 V    0.036        0.17 points
-tt         1.4 V    0.051        0.85 points
-ss_cold    0.8 V    0.034        1.64 points
-ss_cold    1.4 V    0.055        0.77 points
-ff_hot     0.8 V    0.050        0.23 points
-ff_hot     1.4 V    0.049        1.04 points
+tt         0.8 V    0.034        0.66 points
+tt         1.0 V    0.035        0.40 points
+tt         1.4 V    0.059        1.07 points
+ss_cold    0.8 V    0.036        1.23 points
+ss_cold    1.0 V    0.038        0.05 points
+ss_cold    1.4 V    0.053        0.83 points
+ff_hot     0.8 V    0.051        0.13 points
+ff_hot     1.0 V    0.042        0.67 points
+ff_hot     1.4 V    0.053        1.16 points
 =========  =======  ===========  ============
-
-ss_cold and ff_hot at 1.0 V were not run.
 
 5. Start from reset
 ===================
@@ -200,31 +197,31 @@ at the end of the range). With COLD high the controller runs its start mode
 (osstegdrive start from reset, section 3), which the model follows with the
 one-shot's START table from its own block run. With COLD low it loads the
 INIT codes and searches as usual with tN at the trim. The model bench at
-typical at commit 4df9510 gave the figures below.
+typical in the clean-clone CI run of commit 6c95989 gave the figures below.
 
 ====================================  ========  ========  ========  ========
 Figure                                0.8 V     1.0 V     1.4 V     COLD low
 ====================================  ========  ========  ========  ========
-worst forward turn-off (mA)           0.17      0.16      0.23      10.37
-same, share of peak (%)               3.0       1.6       2.3       56.6
-worst reverse turn-off (mA)           -2.43     -2.47     -2.80     -0.75
-LX at STROBE, estimate (V)            0.94      1.56      1.60      2.20
-rail highest (V)                      1.523     1.520     1.520     1.574
-frames until both paths left start    84        82        80
-frames until VIN within 10 mV         82        80        77        16
+worst forward turn-off (mA)           0.65      0.74      0.75      10.77
+same, share of peak (%)               6.7       7.6       7.4       58.8
+worst reverse turn-off (mA)           -2.32     -2.32     -2.62     -0.28
+LX at STROBE, estimate (V)            1.55      1.59      1.59      2.20
+rail highest (V)                      1.523     1.522     1.520     1.574
+frames until both paths left start    90        88        82
+frames until VIN within 10 mV         92        89        80        20
 ====================================  ========  ========  ========  ========
 
 The last column is the worst of the three storage voltages with COLD low. Its
 first packet peaks at 18.3 mA and goes to the rail, whose PMOS opens on
-10.4 mA. LX then rises at i / C_LX with C_LX = 12.0 pF for the 4.9 ns from the
+10.8 mA. LX then rises at i / C_LX with C_LX = 12.0 pF for the 4.9 ns from the
 PMOS opening to STROBE until the well diode holds it near 2.2 V, and the
 rail peaks above the specification's 1.56 V. With COLD high the worst reverse
 current comes from the rail path's first pair, matched to a 1.3 V rail, and
-the start takes about 80 frames (26 ms).
+the start takes 82 to 90 frames (26 to 29 ms).
 
 .. image:: model_start.png
 
-With START high the one-shot's NMOS on-time was 95.5 ns at code 0 and
+With START high the one-shot's NMOS on-time was 95.1 ns at code 0 and
 699 ns at code 31 at typical, 19.5 ns a code.
 
 The storage switch at 0.8 V pinches off in reverse. A PMOS that stopped

@@ -115,11 +115,11 @@ class Corner:
 # ---------------------------------------------------------------------------
 # Block runs
 # ---------------------------------------------------------------------------
-def collect(setup, logic_netlist=None, logic_power=None, log=print):
+def collect(setup, logic_power, log=print):
     """Run every block at the setup's corner and gather the model's parameters.
 
-    logic_power, when given, stands in for the gate-netlist run, for a bench
-    that makes that run itself.
+    The logic's supply power comes from the bench, which makes the gate-level
+    run (blocks.logic_run) itself, beside these runs or at its own codes.
     """
     parts = setup.parts
     rail = parts.v_rail
@@ -162,11 +162,6 @@ def collect(setup, logic_netlist=None, logic_power=None, log=print):
     # comparators and divider
     rail_cmp = blocks.cmp_out_run(setup)
     zcs = blocks.cmp_zcs_run(setup)
-    if logic_power is None:
-        if logic_netlist is None:
-            raise blocks.BlockError("no logic netlist and no logic power")
-        logic_power = blocks.logic_run(setup, logic_netlist, (40, 60))
-
     return Corner(
         ncode=ncode, t_n_trim=t_n_trim, t_n=t_n, pmos_table=list(pmos_table),
         start_table=dict(zip(blocks.START_CODES, start_run.widths)),
