@@ -576,13 +576,17 @@ Run: the clean-clone CI run of commit 6c95989 (.ci/run, 2026-12-23).
 7. Switch-node ratings
 ======================
 
-LX stays within -0.3 to 1.95 V over the whole frame, and every terminal
-pair of MN, MPO, MPS, MD and the drivers' output stages stays within
-1.95 V. Before STROBE, LX stays within 0 to 1.95 V, because the dead time is
+At the settled codes, LX stays within -0.3 to 1.95 V over the whole frame,
+and every terminal pair of MN, MPO, MPS, MD and the drivers' output stages
+stays within 1.95 V. A packet that ends with about 1 mA of forward current,
+as one whose PMOS code is two or three steps short of its settled value
+does, takes LX and the PMOS terminal pairs past 1.95 V before MD closes.
+Before STROBE, LX stays within 0 to 1.95 V, because the dead time is
 at most 2 ns. After the PMOS opens, MD closes within a few ns of the ZCS
 decision and overdamps the ring, so LX settles to VIN without swinging
 below ground. The converter testbench checks both ratings over its whole
-eight-packet window at every corner and storage voltage, and the
+eight-packet window at every corner and storage voltage, a window that
+starts from codes confirmed at the run's own input, and the
 reset_in_packet testbench over a packet in which RST_N is asserted (rows
 lx_low, lx_high, terminal_pairs and reset_lx_low, reset_lx_high,
 reset_terminal_pairs in section 6).
@@ -597,18 +601,23 @@ state and storage at 0.8 to 1.4 V. The conditions below bound it further.
   channel of MPS conduct into the rail.
 * There is no cold start. The rail must be at least 1.2 V when reset is
   released, which the start mode lifts back to regulation.
-* INIT_STO must be the settled code for the expected storage voltage. With
-  COLD high, half of it starts the storage path, and a code set for 1.4 V
+* INIT_OUT and INIT_STO must both be the codes settled at the operating
+  input, INIT_STO for the expected storage voltage. Codes a few steps short
+  of them take LX past 1.95 V until the search has caught up. With COLD
+  high, half of INIT_STO starts the storage path, and a code set for 1.4 V
   with storage at 0.8 V leaves about 1.3 mA at the first turn-offs.
 * A load above the harvested power sends every packet to the rail and lets
   the rail sag.
 * A packet that ends early lifts LX until MD closes, a few ns after the ZCS
   decision. Forward current of more than about 1 mA at turn-off takes LX
   past 1.95 V on the way.
-* The start from reset keeps LX within its ratings only when VIN at release
-  lies near the value that the chosen start suits: near 600 mV with COLD
-  high, near 300 mV with COLD low (osstegdrive start from reset, section 6).
-  A start that is safe for any VIN between VOC/2 and VOC is not built.
+* With COLD high the start from reset keeps LX above -0.3 V only with VIN
+  near 600 mV and the rail near 1.3 V at release. With VIN at 600 mV and
+  the rail at 1.52 V, LX fell to -0.56 V at ss_cold; with VIN at 300 mV, to
+  -0.51 to -0.61 V (osstegdrive start from reset, section 6). With COLD
+  low, the model's first packet from VIN at 600 mV takes LX to 2.2 V
+  (Converter model, section 5). A start that is safe for any VIN between
+  VOC/2 and VOC is not built.
 
 9. Curves
 =========

@@ -142,9 +142,11 @@ make check
 ```
 
 `.ci/run` installs what the project imports and calls `make check`, which
-runs the six configurations side by side. The last clean-clone run of
-`.ci/run`, on commit 9a67919, took 1,452 s (24.2 minutes) on 8 cores, and
-each of the six configurations ended SIGNOFF PASS. signoff/pending lists
+runs the six configurations side by side. The clean-clone run of `.ci/run`
+on commit 6c95989 took 1,688 s (28.1 minutes) on 8 cores, and each of the
+six configurations ended SIGNOFF PASS. Its model benches, which then made
+their three gate-level runs one after another, ran last; they now make them
+side by side. signoff/pending lists
 three parts that are not built (section 8).
 
 Several targets run outside CI. `make crossings` runs each block's testbench
