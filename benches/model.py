@@ -93,13 +93,12 @@ def main():
         sys.exit(f"model: {netlist} is missing; run make first")
 
     # The logic's supply power as the model takes it, on the kit's cells
-    # extracted from layout with estimated wire loads, and twice more: without
-    # the wire loads, and on the kit's SPICE netlists, which give the
-    # transistors no junctions. The three gate-level runs, each one ngspice
-    # thread in a folder of its own, go on beside the other block runs.
+    # extracted from layout with estimated wire loads, and once more on the
+    # kit's SPICE netlists with no wire loads, which give the transistors no
+    # junctions. Both gate-level runs, each one ngspice thread in a folder of
+    # its own, go on beside the other block runs.
     logic_runs = {
         "logic_nW": {"name": "logic"},
-        "logic_cells_nW": {"name": "logic_cells", "wires": False},
         "logic_bare_nW": {"name": "logic_bare", "wires": False, "cells": spice.KIT_CELLS},
     }
     with ThreadPoolExecutor(max_workers=len(logic_runs)) as pool:

@@ -143,10 +143,8 @@ make check
 
 `.ci/run` installs what the project imports and calls `make check`, which
 runs the six configurations side by side. The clean-clone run of `.ci/run`
-on commit 6c95989 took 1,688 s (28.1 minutes) on 8 cores, and each of the
-six configurations ended SIGNOFF PASS. Its model benches, which then made
-their three gate-level runs one after another, ran last; they now make them
-side by side. signoff/pending lists
+on commit ddd76ca took 1,689 s (28.2 minutes) on 8 cores, and each of the
+six configurations ended SIGNOFF PASS. signoff/pending lists
 three parts that are not built (section 8).
 
 Several targets run outside CI. `make crossings` runs each block's testbench
@@ -288,11 +286,13 @@ that the flow adds are not in the run.
 In the clean-clone CI run of commit 6c95989 the logic power read 89.1 to
 104.7 nW over the nine converter runs (pctrl_logic_nW), and row 6 read
 215.7 nW at typical with storage at 1.0 V. The model bench at typical prints
-the logic power three ways: 90.0 nW as the model takes it (logic_nW),
-80.6 nW without the wire loads (logic_cells_nW) and 38.5 nW on the kit's
-SPICE netlists (logic_bare_nW). In the same run the eight-packet run took
-2.5 to 2.8 CPU-minutes (figure cpu_s), and the whole testbench for one
-corner and storage voltage 8.6 to 10.1 CPU-minutes (bench_cpu_s). The
+the logic power both ways: 90.0 nW as the model takes it (logic_nW) and
+38.5 nW on the kit's SPICE netlists without wire loads (logic_bare_nW). The
+extracted cells without the wire loads gave 80.6 nW in that run
+(logic_cells_nW), a run that the bench leaves out for its CPU time. In the
+same run the eight-packet run took 2.5 to 2.8 CPU-minutes (figure cpu_s),
+and the whole testbench for one corner and storage voltage 8.6 to
+10.1 CPU-minutes (bench_cpu_s). The
 model's storage code missed the confirmed one by 0 to 3 codes at 0.8 V, and
 every code by at most 3. ngspice runs with its KLU solver, which gave the
 same figures as the default one and ran a sixth faster on the converter and
