@@ -454,7 +454,7 @@ higher of the two; both are far below the 30 nW and 800 nW rows.
    * - Logic power simulated on kit cells without junctions or wire loads
      - Cells extracted from the kit's layouts, estimated wire loads
      - model bench logic figures, row 6
-   * - The datasheet gave the switch-node ratings at any code, and a safe
-       start near 600 mV whatever the rail
-     - Bounded to the settled codes, and to the rail near 1.3 V at release
-     - converter window from confirmed codes; start from reset, section 6
+   * - Datasheet gave switch-node ratings at any code, and a safe start near
+       600 mV at any rail
+     - Bounded to settled codes and a rail near 1.3 V at release
+     - converter window; start from reset, section 6
