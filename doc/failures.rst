@@ -206,7 +206,9 @@ Logic supply power on cells without junctions
    GDS (flow/kit_cells.py) and puts an estimated wire load on every net. In
    the clean-clone CI run of commit 6c95989 the model bench at typical read
    38.5 nW on the kit's netlists, 80.6 nW on the extracted cells and 90.0 nW
-   with the wire loads, and row 6 read 215.7 nW.
+   with the wire loads, and row 6 read 215.7 nW. Magic wrote the cells'
+   capacitors in an order that changed from run to run, which moved row 6 by
+   0.005 nW between CI runs; flow/kit_cells.py now writes them sorted.
 
 5. Converter testbench
 ======================

@@ -69,7 +69,10 @@ def widths(lines):
 def reorder(text, cell, ports):
     """Magic's subcircuit of one cell, its ports put in the given order.
 
-    Capacitors of no value are left out.
+    Magic writes the capacitors in an order, and with their terminals in an
+    order, that change from run to run, which moves the simulated figures in
+    their sixth digit. They are written sorted by terminal pair and numbered
+    afresh, and those of no value are left out.
     """
     match = SUBCKT.search(text)
     if not match or match.group(1).lower() != cell.lower():
@@ -81,11 +84,21 @@ def reorder(text, cell, ports):
     end = re.search(r"^\.ends\b", body, re.I | re.M)
     if not end:
         raise CellError(f"{cell}: no .ends")
-    lines = [line for line in body[:end.start()].splitlines()
-             if line.strip() and not re.match(r"^C\S*\s+\S+\s+\S+\s+0\s*$", line)]
-    if not any(line.upper().startswith("X") for line in lines):
+    lines = [line for line in body[:end.start()].splitlines() if line.strip()]
+    devices = [line for line in lines if not line.upper().startswith("C")]
+    if not any(line.upper().startswith("X") for line in devices):
         raise CellError(f"{cell}: no device extracted")
-    return "\n".join([f".subckt {cell} {' '.join(ports)}", *lines, ".ends"]) + "\n"
+    capacitors = []
+    for line in lines:
+        words = line.split()
+        if not line.upper().startswith("C"):
+            continue
+        if len(words) != 4:
+            raise CellError(f"{cell}: cannot read capacitor {line!r}")
+        if words[3] != "0":
+            capacitors.append((*sorted(words[1:3]), words[3]))
+    capacitors = [f"C{index} {a} {b} {value}" for index, (a, b, value) in enumerate(sorted(capacitors))]
+    return "\n".join([f".subckt {cell} {' '.join(ports)}", *devices, *capacitors, ".ends"]) + "\n"
 
 
 def extract(cells, folder):

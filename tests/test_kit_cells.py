@@ -26,7 +26,7 @@ def test_ports_take_the_kit_order_and_empty_capacitors_go():
     text = kit_cells.reorder(MAGIC, "sky130_fd_sc_hd__inv_1", PORTS)
     lines = text.splitlines()
     assert lines[0] == ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y"
-    assert "C0 VPWR VPB 0.06649f" in lines
+    assert "C0 VPB VPWR 0.06649f" in lines
     assert not any(line.startswith("C1") for line in lines)
     assert lines[-1] == ".ends"
 
@@ -45,3 +45,13 @@ def test_widths_read_both_notations():
     magic = kit_cells.subcircuits(MAGIC)
     assert kit_cells.widths(kit["inv"]) == pytest.approx({"n": 0.65, "p": 1.0})
     assert kit_cells.widths(magic["sky130_fd_sc_hd__inv_1"]) == pytest.approx({"n": 0.65, "p": 1.0})
+
+
+def test_capacitors_come_out_in_one_order_whatever_magic_gives():
+    swapped = MAGIC.replace("C0 VPWR VPB 0.06649f\nC1 A VNB 0\n",
+                            "C7 A VNB 0\nC3 Y A 0.01f\nC5 VPB VPWR 0.06649f\n")
+    again = MAGIC.replace("C0 VPWR VPB 0.06649f\nC1 A VNB 0\n",
+                          "C0 VPWR VPB 0.06649f\nC1 A Y 0.01f\n")
+    first = kit_cells.reorder(swapped, "sky130_fd_sc_hd__inv_1", PORTS)
+    assert first == kit_cells.reorder(again, "sky130_fd_sc_hd__inv_1", PORTS)
+    assert first.splitlines()[-3:] == ["C0 A Y 0.01f", "C1 VPB VPWR 0.06649f", ".ends"]
