@@ -30,9 +30,9 @@ class CellError(Exception):
     pass
 
 
-def kit_ports(library=KIT_SPICE):
+def kit_ports(text):
     """Port list of every subcircuit in the kit's SPICE netlists, by cell."""
-    return {name.lower(): ports.split() for name, ports in SUBCKT.findall(Path(library).read_text())}
+    return {name.lower(): ports.split() for name, ports in SUBCKT.findall(text)}
 
 
 def subcircuits(text):
@@ -84,19 +84,19 @@ def reorder(text, cell, ports):
     end = re.search(r"^\.ends\b", body, re.I | re.M)
     if not end:
         raise CellError(f"{cell}: no .ends")
-    lines = [line for line in body[:end.start()].splitlines() if line.strip()]
-    devices = [line for line in lines if not line.upper().startswith("C")]
+    devices, capacitors = [], []
+    for line in body[:end.start()].splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if not line.upper().startswith("C"):
+            devices.append(line)
+        elif len(words) != 4:
+            raise CellError(f"{cell}: cannot read capacitor {line!r}")
+        elif words[3] != "0":
+            capacitors.append((*sorted(words[1:3]), words[3]))
     if not any(line.upper().startswith("X") for line in devices):
         raise CellError(f"{cell}: no device extracted")
-    capacitors = []
-    for line in lines:
-        words = line.split()
-        if not line.upper().startswith("C"):
-            continue
-        if len(words) != 4:
-            raise CellError(f"{cell}: cannot read capacitor {line!r}")
-        if words[3] != "0":
-            capacitors.append((*sorted(words[1:3]), words[3]))
     capacitors = [f"C{index} {a} {b} {value}" for index, (a, b, value) in enumerate(sorted(capacitors))]
     return "\n".join([f".subckt {cell} {' '.join(ports)}", *devices, *capacitors, ".ends"]) + "\n"
 
@@ -123,7 +123,8 @@ def main(argv):
     netlist, out, extra = Path(argv[1]), Path(argv[2]), argv[3:]
     cells = sorted({name.lower() for name in CELL.findall(netlist.read_text())} |
                    {name.lower() for name in extra})
-    ports = kit_ports()
+    kit_text = KIT_SPICE.read_text()
+    ports = kit_ports(kit_text)
     unknown = [cell for cell in cells if cell not in ports]
     if unknown:
         raise CellError(f"not in the kit's SPICE netlists: {unknown}")
@@ -134,7 +135,7 @@ def main(argv):
     body = [reorder(texts[cell], cell, ports[cell]) for cell in cells]
 
     # the extracted cells hold the kit's transistors, fingered as they may be
-    kit = subcircuits(KIT_SPICE.read_text())
+    kit = subcircuits(kit_text)
     extracted = subcircuits("".join(body))
     for cell in cells:
         drawn, listed = widths(extracted[cell]), widths(kit[cell])
